@@ -7,8 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-CTRL_PORTS := clk rst_n decision range_in trim_in0 trim_in1 trim_in2 trim_in3 \
-	bit bitb dout fast trim0 trim1 trim2 trim3 reset vdd vss
+CTRL_PORTS := clk rst_n decision bit bitb dout reset vdd vss
 
 .PHONY: all ctrl logic-reset unit test signoff demo clean
 

@@ -3,37 +3,29 @@
 module logic_reset;
 
   localparam real ClockPeriod = 81.38;  // ns, fast range
-  localparam int Outputs = 9;
+  localparam int Outputs = 4;
 
   logic clk = 1'b0;
   logic rst_n;
   logic decision = 1'b1;
-  logic range_in = 1'b1;
-  logic [3:0] trim_in = 4'd7;
 
-  wire \bit , bitb, dout, fast, reset;
-  wire [3:0] trim;
+  wire \bit , bitb, dout, reset;
 
   ctrl dut (
       .clk(clk),
       .rst_n(rst_n),
       .decision(decision),
-      .range_in(range_in),
-      .trim_in(trim_in),
       .\bit (\bit ),
       .bitb(bitb),
       .dout(dout),
-      .fast(fast),
-      .trim(trim),
       .reset(reset)
   );
 
   always #(ClockPeriod / 2) clk = ~clk;
 
   // OUTPUT CHECK
-  wire [Outputs-1:0] outputs = {\bit , bitb, dout, fast, trim, reset};
-  string names[Outputs] = '{"reset", "trim[0]", "trim[1]", "trim[2]", "trim[3]", "fast", "dout",
-                            "bitb", "bit"};
+  wire [Outputs-1:0] outputs = {\bit , bitb, dout, reset};
+  string names[Outputs] = '{"reset", "dout", "bitb", "bit"};
   logic [Outputs-1:0] unknown = '0;
 
   task automatic check(input string phase);

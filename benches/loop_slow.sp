@@ -1,51 +1,21 @@
 godelta whole modulator, slow range, DC input
 .include $ROOT/circuits/modulator.spice
-
-* BENCH SUPPLIES
-* The supplies ramp up from zero in 1 us and the run starts without an operating point, because
-* the operating point of the whole loop does not converge at ss_cold. VDD comes straight from the
-* bench source, because behind 0.5 Ohm and 1 nF, or with a 100 ns ramp, the solver lost it
-* (timestep too small). VREF keeps its filter, whose smooth corner at the end of the ramp the
-* solver needs. RST_N rises once the bias has settled.
-Vdd vdd_src 0 pwl(0 0 1u {vdd})
-Vdd_sense vdd_src vdd 0
-Vref vref_src 0 pwl(0 0 1u {vref})
-Rref vref_src vref 5
-Cref vref 0 1n
-
-* INPUT, 50 OHM SOURCE
-Vdcin dcin 0 {dc_input}
-Vinp inp_src 0 {0.3 + dc_input*vref/2}
-Rinp inp_src inp 50
-Vinn inn_src 0 {0.3 - dc_input*vref/2}
-Rinn inn_src inn 50
+.include $ROOT/benches/loop_common.inc
 
 * CLOCK 3.072 MHZ
 Vclk clk_src 0 pulse(0 {vdd} 162.76n 0.2n 0.2n 162.56n 325.52n)
-Rclk clk_src clk 50
 
-* RESET, RANGE AND TRIM
+* RESET AND RANGE
+* RST_N rises once the bias has settled.
 Vrst rst_src 0 pwl(0 0 2604.2n 0 2604.4n {vdd})
-Rrst rst_src rst_n 50
-Vrange range 0 0
-Vt0 t0 0 {vdd}
-Vt1 t1 0 {vdd}
-Vt2 t2 0 {vdd}
-Vt3 t3 0 0
+Vrange range_src 0 0
 
-XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
-
-* SOLVER
-* KLU and a relative tolerance of 1e-3 cut the CPU time of a loop run by more than half against
-* gear at 1e-4. The step is capped at Ts/16, which the integrators' microsecond time constants
-* resolve.
-.option klu reltol=1e-3
-
+* The step is capped at Ts/16, which the integrators' microsecond time constants resolve.
 .control
-save v(clk) v(dout) v(xmod.reset) v(dcin) v(vdd) i(vdd_sense) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n) v(xmod.bit)
+save v(clk) v(dout) v(xmod.reset) v(dcin) v(vdd) i(vdd_sense) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n) v(xmod.bit) v(xmod.vcm1) v(xmod.vcm2)
 tran 4n 109.0u 0 20.3n uic
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk) v(dout) v(xmod.reset) v(dcin) v(vdd) i(vdd_sense) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n) v(xmod.bit)
+wrdata loop.txt v(clk) v(dout) v(xmod.reset) v(dcin) v(vdd) i(vdd_sense) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n) v(xmod.bit) v(xmod.vcm1) v(xmod.vcm2)
 .endc
 .end

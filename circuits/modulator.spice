@@ -1,17 +1,19 @@
-.subckt modulator inp inn clk rst_n range trim_in0 trim_in1 trim_in2 trim_in3 dout vref vdd vss
+.subckt modulator inp inn clk rst_n range trim0 trim1 trim2 trim3 dout vref vdd vss
 
 XBIAS vdd vss vref ib1 ib2 vcm1 vcm2 bias
 
 * LOOP FILTER
 * The resonator takes OTA 2's outputs crossed, which closes it with negative feedback.
-XINT1 inp inn o2n o2p vg1p vg1n o1p o1n o1p o1n fast trim0 trim1 trim2 trim3 reset vcm1 ib1 vdd vss integrator1
-XINT2 o1p o1n vg2p vg2n o2p o2n o2p o2n fast trim0 trim1 trim2 trim3 reset vcm2 ib2 vdd vss integrator2
+XINT1 inp inn o2n o2p vg1p vg1n o1p o1n o1p o1n range trim0 trim1 trim2 trim3 reset vcm1 ib1 vdd vss integrator1
+XINT2 o1p o1n vg2p vg2n o2p o2n o2p o2n range trim0 trim1 trim2 trim3 reset vcm2 ib2 vdd vss integrator2
 
 * QUANTIZER AND FEEDBACK
+* RANGE and TRIM are static pins, changed only while RST_N is low, and drive the bank
+* decoders of both integrators and the Cc DAC directly.
 XCMP o2p o2n clk decision decisionb vdd vss comparator
-XCTRL clk rst_n decision range trim_in0 trim_in1 trim_in2 trim_in3 bit bitb dout fast trim0 trim1 trim2 trim3 reset vdd vss ctrl
+XCTRL clk rst_n decision bit bitb dout reset vdd vss ctrl
 XDAC bit bitb vref vg1p vg1n vg2p vg2n vdd vss dac_nrz
-XELD bit bitb vref vg2p vg2n fast trim0 trim1 trim2 trim3 vdd vss dac_eld
+XELD bit bitb vref vg2p vg2n range trim0 trim1 trim2 trim3 vdd vss dac_eld
 
 * WIRE LOADS
 XWO1P o1p vss cparasitic c=25f

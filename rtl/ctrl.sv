@@ -1,20 +1,13 @@
-// Output register, range and trim registers, and integrator reset of the modulator.
+// Output register and integrator reset synchroniser of the modulator.
 module ctrl (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       decision,
-    input  logic       range_in,
-    input  logic [3:0] trim_in,
-    output logic       \bit ,
-    output logic       bitb,
-    output logic       dout,
-    output logic       fast,
-    output logic [3:0] trim,
-    output logic       reset
+    input  logic clk,
+    input  logic rst_n,
+    input  logic decision,
+    output logic \bit ,
+    output logic bitb,
+    output logic dout,
+    output logic reset
 );
-
-  localparam logic [3:0] TrimDefault = 4'd7;
-  localparam logic [4:0] HoldClocks = 5'd31;  // reset stays high for 32 clocks
 
   // OUTPUT REGISTER
   // This flop is the only logic in the loop. Synthesis places the kit cell by hand, because
@@ -37,43 +30,15 @@ module ctrl (
 
   assign dout = \bit ;
 
-  // RESET RELEASE
+  // RESET SYNCHRONISER
+  // Reset is asserted at once from RST_N and released on the second rising edge of CLK after
+  // RST_N rises.
   logic [1:0] release_sync;
-  logic running;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) release_sync <= 2'b00;
     else release_sync <= {release_sync[0], 1'b1};
 
-  assign running = release_sync[1];
-
-  // RANGE AND TRIM
-  // A change is counted only while running, so the values set under reset and taken in
-  // the release clocks start no hold.
-  logic changed;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      fast <= 1'b0;
-      trim <= TrimDefault;
-    end else begin
-      fast <= range_in;
-      trim <= trim_in;
-    end
-
-  assign changed = running && ({range_in, trim_in} != {fast, trim});
-
-  // INTEGRATOR RESET
-  logic [4:0] hold_count;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      hold_count <= 5'd0;
-      reset <= 1'b1;
-    end else begin
-      if (changed) hold_count <= HoldClocks;
-      else if (hold_count != 5'd0) hold_count <= hold_count - 5'd1;
-      reset <= !running || changed || (hold_count != 5'd0);
-    end
+  assign reset = ~release_sync[1];
 
 endmodule

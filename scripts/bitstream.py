@@ -1,4 +1,4 @@
-"""Bitstream measurements of a modulator transient: DC mean, supply current and ELD step."""
+"""Bitstream measurements of a modulator transient: DC mean, supply current, ELD step and reset state."""
 import math
 import os
 import sys
@@ -115,10 +115,29 @@ def eld_step(time, y2, y1, edges, bits, window):
     return float(2 * coefficients[2])
 
 
+def reset_state(time, reset, vdd, outputs, references):
+    """Each integrator's differential output and common-mode error at the last reset release.
+
+    They are read at the last time point at which reset is still asserted.
+    outputs: (outp, outn) of each integrator; references: its VCM node. Values are magnitudes in V.
+    """
+    releases = crossings(time, reset, vdd / 2, falling=True)
+    if len(releases) == 0:
+        raise BitstreamError("reset never released")
+    held = np.nonzero((time < releases[-1]) & (reset > vdd / 2))[0]
+    last = held[-1]
+    state = []
+    for (outp, outn), vcm in zip(outputs, references):
+        high, low = outp[last], outn[last]
+        state.append((abs(high - low), abs((high + low) / 2 - vcm[last])))
+    return state
+
+
 def measure(path):
     data = read_wrdata(path)
     needed = ("time", "v(clk)", "v(dout)", "v(xmod.reset)", "v(dcin)", "v(vdd)", "i(vdd_sense)",
-              "v(xmod.o1p)", "v(xmod.o1n)", "v(xmod.o2p)", "v(xmod.o2n)", "v(xmod.bit)")
+              "v(xmod.o1p)", "v(xmod.o1n)", "v(xmod.o2p)", "v(xmod.o2n)", "v(xmod.bit)",
+              "v(xmod.vcm1)", "v(xmod.vcm2)")
     missing = [name for name in needed if name not in data]
     if missing:
         raise BitstreamError(f"{path}: missing vectors {', '.join(missing)}")
@@ -143,6 +162,14 @@ def measure(path):
         "supply_ma": supply * 1e3,
         "bits_read": len(bits),
     }
+
+    integrators = reset_state(
+        time, data["v(xmod.reset)"], vdd,
+        [(data["v(xmod.o1p)"], data["v(xmod.o1n)"]), (data["v(xmod.o2p)"], data["v(xmod.o2n)"])],
+        [data["v(xmod.vcm1)"], data["v(xmod.vcm2)"]])
+    for index, (differential, common) in enumerate(integrators, start=1):
+        figures[f"reset_y{index}_mv"] = differential * 1e3
+        figures[f"reset_cm{index}_mv"] = common * 1e3
 
     # A stream with too few kept or flipped bits leaves the step unmeasured, and its row then fails
     # as not measured. The DC figures of the same run still stand. The step is read just before

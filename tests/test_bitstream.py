@@ -21,7 +21,8 @@ def stream(fraction, count):
     return np.array(bits)
 
 
-def transient(bits, release_clocks=3, current=lambda t: 0.5e-3 + 0 * t, step=0.13):
+def transient(bits, release_clocks=3, current=lambda t: 0.5e-3 + 0 * t, step=0.13,
+              reset_y1=0.0, reset_y2=0.0, cm1_error=0.0, cm2_error=0.0):
     """A wrdata-like record: clock, DOUT changing after each rising edge, reset, supply and y2."""
     points = 40
     total = len(bits) + release_clocks + 2
@@ -42,10 +43,17 @@ def transient(bits, release_clocks=3, current=lambda t: 0.5e-3 + 0 * t, step=0.1
     # y1 is a slow wave that drives a ramp in y2, so the fit must take it out.
     y1 = 0.1 * np.sin(2 * np.pi * time / (37 * PERIOD))
     y2 = -step / 2 * feedback + 0.02 * np.cumsum(y1) / points
+    # While reset is held, each integrator sits at its given offset from its VCM.
+    held = reset > VDD / 2
+    y1 = np.where(held, reset_y1, y1)
+    y2 = np.where(held, reset_y2, y2)
+    cm1 = 0.4 + np.where(held, cm1_error, 0.0)
+    cm2 = 0.6 + np.where(held, cm2_error, 0.0)
     return {"time": time, "v(clk)": clk, "v(dout)": dout, "v(xmod.reset)": reset,
             "v(vdd)": np.full_like(time, VDD), "i(vdd_sense)": current(time),
-            "v(xmod.o1p)": y1 / 2, "v(xmod.o1n)": -y1 / 2,
-            "v(xmod.o2p)": y2 / 2, "v(xmod.o2n)": -y2 / 2, "v(xmod.bit)": bit}
+            "v(xmod.o1p)": cm1 + y1 / 2, "v(xmod.o1n)": cm1 - y1 / 2,
+            "v(xmod.o2p)": cm2 + y2 / 2, "v(xmod.o2n)": cm2 - y2 / 2, "v(xmod.bit)": bit,
+            "v(xmod.vcm1)": np.full_like(time, 0.4), "v(xmod.vcm2)": np.full_like(time, 0.6)}
 
 
 def write(path, columns, dc_input):
@@ -107,6 +115,31 @@ def test_supply_window_uses_the_measured_bits(tmp_path):
     early = 10 * PERIOD
     write(path, transient(stream(0.1, 330), current=lambda t: np.where(t < early, 5e-3, 1e-3)), 0.1)
     assert bitstream.measure(str(path))["supply_ma"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_reset_state_at_release(tmp_path):
+    path = tmp_path / "loop.txt"
+    write(path, transient(stream(0.3, 330), reset_y1=0.060, reset_y2=-0.150, cm1_error=-0.020,
+                          cm2_error=0.070), 0.3)
+    figures = bitstream.measure(str(path))
+    assert figures["reset_y1_mv"] == pytest.approx(60, abs=0.5)
+    assert figures["reset_y2_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["reset_cm1_mv"] == pytest.approx(20, abs=0.5)
+    assert figures["reset_cm2_mv"] == pytest.approx(70, abs=0.5)
+    write(path, transient(stream(0.3, 330), reset_y1=-0.150, reset_y2=0.060, cm1_error=0.070,
+                          cm2_error=-0.020), 0.3)
+    figures = bitstream.measure(str(path))
+    assert figures["reset_y1_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["reset_y2_mv"] == pytest.approx(60, abs=0.5)
+    assert figures["reset_cm1_mv"] == pytest.approx(70, abs=0.5)
+    assert figures["reset_cm2_mv"] == pytest.approx(20, abs=0.5)
+
+
+def test_reset_state_needs_a_release():
+    time = np.linspace(0, 1e-6, 100)
+    held = np.full_like(time, VDD)
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.reset_state(time, held, VDD, [(held, held)], [held])
 
 
 def test_eld_step_needs_both_kinds_of_edges(tmp_path):

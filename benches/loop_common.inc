@@ -1,0 +1,36 @@
+* BENCH SUPPLIES
+* The supplies ramp up from zero in 1 us and the run starts without an operating point, because
+* the operating point of the whole loop does not converge at ss_cold. VDD comes straight from the
+* bench source, because behind 0.5 Ohm and 1 nF, or with a 100 ns ramp, the solver lost it
+* (timestep too small). VREF keeps its filter, whose smooth corner at the end of the ramp the
+* solver needs.
+Vdd vdd_src 0 pwl(0 0 1u {vdd})
+Vdd_sense vdd_src vdd 0
+Vref vref_src 0 pwl(0 0 1u {vref})
+Rref vref_src vref 5
+Cref vref 0 1n
+
+* INPUT, 50 OHM SOURCE
+Vdcin dcin 0 {dc_input}
+Vinp inp_src 0 {0.3 + dc_input*vref/2}
+Rinp inp_src inp 50
+Vinn inn_src 0 {0.3 - dc_input*vref/2}
+Rinn inn_src inn 50
+
+* TRIM, DEFAULT CODE 7
+Vt0 t0 0 {vdd}
+Vt1 t1 0 {vdd}
+Vt2 t2 0 {vdd}
+Vt3 t3 0 0
+
+* CLOCK, RESET AND RANGE THROUGH 50 OHM
+Rclk clk_src clk 50
+Rrst rst_src rst_n 50
+Rrange range_src range 50
+
+XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
+
+* SOLVER
+* The sparse solver, not KLU: KLU needed 21 Newton iterations a time point at ff_hot and stopped
+* with a timestep too small during reset at ss_cold, where the sparse solver ran through.
+.option sparse reltol=1e-3
