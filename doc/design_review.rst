@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reading it against the specification and working
 concrete cases by hand and with a behavioural model of the loop. A second reading of the plan
-later added the cases S1 to S3. The table keeps each case that held, the fix, and the test or run
+later added the cases S1 to S3. After the first build, ctrl lost its mode logic and the loop decks
+moved from KLU to the sparse solver, and that change was reviewed in the same way (C1 to C4). The table keeps each case that held, the fix, and the test or run
 that covers it. "Later" marks a cover that needs a part not built yet. Those parts are listed in
 signoff/pending.
 
@@ -77,9 +78,10 @@ signoff/pending.
    * - L2
      - The wrong clock for the range limit-cycles, and no DC row sees a dead range switch.
      - Minor
-     - RANGE and CLK change together under reset. ctrl holds reset for 32 clocks after a change.
-     - logic_reset (Icarus). Later: logic_bench and the model's check that the unity-gain frequency
-       moves by 4.
+     - RANGE and CLK change together, and only while RST_N is low. (The first build also held reset
+       for 32 clocks after a change, which C3 dropped.)
+     - range_change (loop_range at tt). Later: logic_bench and the model's check that the
+       unity-gain frequency moves by 4.
    * - L3
      - The trim did not cover RC from 0.802 to 1.235 at the crossings.
      - Minor
@@ -118,3 +120,30 @@ signoff/pending.
      - Every loop run measures integrator 2's step at the feedback edge, separated from the DAC's
        drift by a fit on the old and new bits, and holds it to 0.1085 of the DAC step.
      - eld_step, eld_step_slow (loop_fast and loop_slow).
+   * - C1
+     - With the register cleared, the DAC currents flow through the virtual-ground shorts during
+       reset and the OTAs amplify the drop. Since reset is the only way through a change of range,
+       trim or clock, a clipped integrator at release would start every conversion badly.
+     - Serious
+     - At release each integrator's differential output must be under a third of its swing at
+       -3 dBFS (100 mV for integrator 1, 115 mV for integrator 2) and each output common mode
+       within 50 mV of its VCM, at every corner.
+     - reset_y1, reset_y2, reset_cm1 and reset_cm2 (loop_fast, every corner) and their _slow rows
+       (loop_slow, tt).
+   * - C2
+     - The CI budget of 28 loop runs was measured on the schematic at tt only.
+     - Minor
+     - Each loop run is timed at tt, ss_cold and ff_hot, and the budget is set on the worst.
+     - The CPU times in the README.
+   * - C3
+     - An output register and a synchroniser that releases on the second edge need three
+       flip-flops, not two.
+     - Minor
+     - ctrl has three flip-flops (bit_register and the two stages of release_sync).
+     - logic_reset on the RTL and the mapped netlist, and the CPU time of the rebuilt loop.
+   * - C4
+     - No bench changed RANGE and the clock under reset and then converted.
+     - Minor
+     - One loop run starts in the slow range, changes RANGE and the clock while RST_N is low, and
+       takes a DC mean after release.
+     - range_change (loop_range at tt).
