@@ -23,4 +23,5 @@ XWO2N o2n vss cparasitic c=25f
 XWBIT bit vss cparasitic c=30f
 XWBITB bitb vss cparasitic c=30f
 XWREF vref vss cparasitic c=50f
+XWCLK clk vss cparasitic c=20f  $ route from the pin to the comparator and ctrl
 .ends modulator

@@ -59,8 +59,11 @@ of the first 8 us of loop_fast at tt and +0.5 FS, against 161 s for the deck as 
 - Holding the clock low until the supply ramp has ended saved 25% (121 s). It is not in the
   benches, for the reason given under the timestep stops below.
 
-What is left is the per-iteration cost of ctrl's standard cells, which is listed in
-signoff/pending.
+What was left was the per-iteration cost of ctrl's standard cells. Fix: ctrl keeps only the output
+register and the reset synchroniser (three flip-flops, 490 transistors in the loop), RANGE and TRIM
+drive the bank decoders straight from their pins, and the loop decks use the sparse solver. Whole
+runs (signoff sim, +0.5 FS, one thread each) then took 226 CPU s for loop_fast at tt, 209 s at
+ss_cold, 234 s at ff_hot, 236 s for loop_slow at tt and 265 s for loop_range at tt.
 
 OTA 1 gain at ff_hot
 --------------------
@@ -223,5 +226,8 @@ C, with VDD at 1.2 V) took 81583 Newton iterations for 2702 time points, 30 a po
 3.9. Over the first 0.5 us, ff models at 27 C and tt models at 125 C both needed about 3.4, so the
 stall needs both. Each block alone at ff_hot converges in 2.6 to 3.6 iterations, except ctrl while
 the clock runs during the supply ramp (27). Holding the clock until the ramp had ended did not cure
-the whole loop at 1.32 V (24 a point over 8 us), and neither did an absolute tolerance of 1e-9. The
-cause is not found, and the runs are listed in signoff/pending.
+the whole loop at 1.32 V (24 a point over 8 us), and neither did an absolute tolerance of 1e-9.
+Fix: the sparse solver in place of KLU, which needed 3.0 to 3.7 iterations a time point over the
+same 0.5 us, with the reduced ctrl. The whole ff_hot run at +0.5 FS then finished in 234 CPU s
+(0.073 % FS). A likely cause, read in the solver's source and not proven, is that KLU keeps the
+pivot order of its first factorisation, which is singular at a start from 0 V.

@@ -28,6 +28,25 @@ register in ctrl takes it on the rising edge and drives both DACs and DOUT, so t
 half a period whatever the comparator's own delay. A DAC edge moves the Cc plates between VSS and
 VREF, which steps y2 by Cc/C2 = 0.1085 of the DAC swing at once.
 
+## Pins and host rules
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VREF | input | 0.6 V reference from the board, sets the DAC levels and both integrator common modes |
+| INP, INN | input | differential input, ±0.6 V full scale, common mode 0.3 V ± 50 mV, source impedance 50 Ohm or less |
+| CLK | input | 3.072 MHz (RANGE = 0) or 12.288 MHz (RANGE = 1) |
+| RANGE | input | 1 selects the fast range (96 kHz band) |
+| TRIM[3:0] | input | capacitor trim of all three banks, code 7 is nominal |
+| RST_N | input | active low, clears the output register and shorts both integrators |
+| DOUT | output | bitstream, changes after the rising edge of CLK and is read on the falling edge |
+
+RANGE and TRIM are static pins that drive the bank decoders directly. The host changes RANGE,
+TRIM and the clock frequency only while RST_N is low, because the wrong clock for the range makes
+the loop limit-cycle. Reset is asserted at once when RST_N falls and released on the second rising
+edge of CLK after RST_N rises. ctrl contains only the output register and the two flip-flops of
+this synchroniser.
+
 ## Results
 
 Every figure is from the schematic (transistors, with junction areas and estimated wire loads),
