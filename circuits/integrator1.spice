@@ -10,12 +10,12 @@ XM1A d1a vgp tail vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124u pd=10
 XM1B d1b vgn tail vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124u pd=104u
 XMCA d1a vbc ca vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u          ; cascode, first stage gain
 XMCB d1b vbc cb vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
-XMLA ca vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u           ; fixed half of the 20 uA load, long for flicker
-XMLB cb vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMKA ca cmc vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u           ; CM-controlled half, halves the CM loop gain
-XMKB cb cmc vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMLA ca vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; fixed half of the 20 uA load, long for flicker
+XMLB cb vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
+XMKA ca cmc vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; CM-controlled half, halves the CM loop gain
+XMKB cb cmc vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
 XMBN vbn ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u        ; 10 uA for the fixed half
-XMNN vbn vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u           ; same density as the load halves
+XMNN vbn vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; same density as the load halves
 XMBC vbc ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u        ; 10 uA for the cascode bias
 XMNC vbc vbc vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; same length as the cascode at eight times its density, 0.15 to 0.25 V across the loads
 
@@ -57,8 +57,8 @@ XCSB senn cms cap_cmim w=8u l=8u
 XMET etail ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u   ; 20 uA
 XME1 cmc cms etail vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u      ; wide for Vsg at 0.4 V input
 XME2 cmd vcm etail vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XMD1 cmc cmc vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u          ; same as a CM-controlled half
-XMD2 cmd cmd vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMD1 cmc cmc vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u          ; same as a CM-controlled half
+XMD2 cmd cmd vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
 .ends ota1
 
 * C1 UNIT CAPACITORS

@@ -9,12 +9,12 @@ MOS = {  # name: (w, l, ng); a device drawn in pieces gets the same w and ng in 
     "XMB": (8000, 1000, 1), "XMT": (32000, 1000, 4), "XMBN": (8000, 1000, 1), "XMBC": (8000, 1000, 1),
     "XM1A": (50000, 2000, 5), "XM1B": (50000, 2000, 5),  # two pieces each, common centroid
     "XMCA": (8000, 1000, 2), "XMCB": (8000, 1000, 2),  # two pieces each
-    "XMLA": (4000, 4000, 1), "XMLB": (4000, 4000, 1), "XMKA": (4000, 4000, 1), "XMKB": (4000, 4000, 1),
-    "XMNN": (8000, 4000, 2), "XMNC": (1000, 1000, 1),
+    "XMLA": (8000, 4000, 2), "XMLB": (8000, 4000, 2), "XMKA": (8000, 4000, 2), "XMKB": (8000, 4000, 2),
+    "XMNN": (16000, 4000, 4), "XMNC": (1000, 1000, 1),
     "XM2A": (24000, 2000, 6), "XM2B": (24000, 2000, 6),
     "XMP2A": (64000, 2000, 8), "XMP2B": (64000, 2000, 8),  # two pieces each
     "XMET": (16000, 1000, 2), "XME1": (20000, 500, 2), "XME2": (20000, 500, 2),
-    "XMD1": (8000, 4000, 2), "XMD2": (8000, 4000, 2),
+    "XMD1": (16000, 4000, 4), "XMD2": (16000, 4000, 4),
     "XMRO": (20000, 130, 4), "XMRV": (10000, 130, 2),
     "INVP": (1000, 130, 1), "INVN": (500, 130, 1), "NORP": (2000, 130, 1), "NORN": (500, 130, 1),
     "TIE": (500, 130, 1),
@@ -49,7 +49,8 @@ VIAS = {
     "v3": ("m3", (145, 100), "m4", (105, 145)),
     "v4": ("m4", (105, 145), "m5", (145, 100)),
 }
-TRACK = 450
+TRACK = 900
+SPINE = 1500
 PORTS = "inp inn resp resn vgp vgn outp outn fbp fbn fast trim0 trim1 trim2 trim3 reset vcm ibias vdd vss".split()
 
 
@@ -331,7 +332,7 @@ def columns():
 def array(blk, x0, y0):
     """Units in 2 * COLUMNS + 2 columns and ROWS + 2 rows, the outer ring shorted dummies.
 
-    Inner columns alternate between the two sides. Returns the Metal4 drops."""
+    The left half of the inner columns is one side, the right half the other. Returns the Metal4 drops."""
     drops = []
     count_x, count_y = 2 * COLUMNS + 2, ROWS + 2
     xs = [x0 + c * PITCH_X for c in range(count_x)]
@@ -345,11 +346,7 @@ def array(blk, x0, y0):
             blk.pcell("cmim", {"w": um(UNIT), "l": um(UNIT)}, x, y)
 
         # bottom plates: one Metal5 strip a column, the dummy columns joined to their neighbours
-        side = "fbp" if c % 2 else "fbn"
-        if c == 0:
-            side = "fbp"
-        if c == count_x - 1:
-            side = "fbn"
+        side = "fbp" if c <= COLUMNS else "fbn"
         left = x - 600 if c > 0 else x - 1600
         right = x + UNIT + 600 if c < count_x - 1 else x + UNIT + 1600
         if c == 0:
@@ -374,8 +371,8 @@ def array(blk, x0, y0):
         blk.box("tv1", x + UNIT // 2 - 210, y0 - 1420, x + UNIT // 2 + 210, y0 - 1000)
 
         # active units: top plates of a segment joined, each segment down to Metal4 on its own TopMetal2 track
-        letter = "p" if c % 2 else "n"
-        for slot, (name, first, rows) in enumerate(columns()[(c - 1) // 2]):
+        letter = side[-1]
+        for slot, (name, first, rows) in enumerate(columns()[(c - 1) % COLUMNS]):
             bottom = ys[1 + first]
             last = ys[first + rows] if name != "spare" else ys[-1]
             blk.box("tm1", x + 415, bottom + 415, x + UNIT - 415, last + UNIT - 415)
@@ -391,9 +388,9 @@ def array(blk, x0, y0):
 
     # bottom plate buses, brought down outside the array
     left, right = xs[0] - 3000, xs[-1] + UNIT + 3000
-    blk.hwire("m4", bus["fbp"], left, xs[-1])
+    blk.hwire("m4", bus["fbp"], left, xs[COLUMNS] + UNIT // 2)
     blk.vwire("m4", left, bus["fbp"], stack_y)
-    blk.hwire("m4", bus["fbn"], xs[0], right)
+    blk.hwire("m4", bus["fbn"], xs[COLUMNS + 1] + UNIT // 2, right)
     blk.vwire("m4", right, bus["fbn"], stack_y)
     drops += [("fbp", left, stack_y), ("fbn", right, stack_y)]
     return drops, right
@@ -432,7 +429,7 @@ def build():
         for net in channel.nets():
             spread.setdefault(net, []).append(index)
     shared = sorted(net for net, found in spread.items() if len(found) > 1)
-    spines = {net: width + 3000 + k * TRACK for k, net in enumerate(shared)}
+    spines = {net: width + 3000 + k * SPINE for k, net in enumerate(shared)}
     for channel in channels:
         channel.draw(blk, spines)
     for net, x in spines.items():
