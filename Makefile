@@ -2,6 +2,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 YOSYS ?= yosys
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIG := signoff/godelta.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
@@ -10,9 +11,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CTRL_PORTS := clk rst_n decision range_in trim_in0 trim_in1 trim_in2 trim_in3 \
 	bit bitb dout fast trim0 trim1 trim2 trim3 reset vdd vss
 
-.PHONY: all ctrl logic-reset unit test signoff demo clean
+.PHONY: all ctrl layout layout-image logic-reset unit test signoff demo clean
 
-all: ctrl
+all: ctrl layout
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: requirements.txt
@@ -30,6 +31,14 @@ build/ctrl/ctrl.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 build/circuits/ctrl.spice: build/ctrl/ctrl.v scripts/verilog_to_spice.py $(VENV)/.done
 	$(PYTHON) scripts/verilog_to_spice.py $< -o $@ --top ctrl --source rtl/ctrl.sv \
 		--ports "$(CTRL_PORTS)"
+
+# LAYOUT
+# The script runs every time, since it is quick and a copy of the project may hold an older GDS.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/layout_integrator1.py
+
+layout-image: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/plot_integrator1.py
 
 logic-reset: build/ctrl/ctrl.v $(VENV)/.done
 	$(PYTHON) scripts/logic_reset.py

@@ -85,8 +85,8 @@ class Block:
     def stack(self, bottom, top, x, y):
         self.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1}, x, y)
 
-    def vwire(self, layer, x, y1, y2, width=200):
-        self.box(layer, x - width // 2, min(y1, y2) - 100, x + width // 2, max(y1, y2) + 100)
+    def vwire(self, layer, x, y1, y2):
+        self.box(layer, x - 100, min(y1, y2) - 100, x + 100, max(y1, y2) + 100)
 
     def hwire(self, layer, y, x1, x2):
         self.box(layer, min(x1, x2) - 100, y - 100, max(x1, x2) + 100, y + 100)
@@ -402,13 +402,11 @@ def build():
     blk = Block("integrator1")
     channels = []
     y = 0
-    width = 0
     for kind, items in (("r", resistors()), ("n", nmos_row()), ("p", pmos_row()), ("n", switch_row())):
-        pins, right, top = row(blk, kind, items, y)
+        pins, _, top = row(blk, kind, items, y)
         channel = Channel(top + 800)
         channel.stubs = pins
         channels.append(channel)
-        width = max(width, right)
         y = channel.top() + 2500
 
     # capacitors above the switches
@@ -421,15 +419,14 @@ def build():
         nets = {"top": top_net, "bottom": bottom_net}
         drops += [(nets[terminal], px, py) for terminal, px, py in found]
     channels[-1].drops = drops
-    width = max(width, x)
 
-    # spines for nets that appear in more than one channel
+    # spines for nets that appear in more than one channel, left of the rows
     spread = {}
     for index, channel in enumerate(channels):
         for net in channel.nets():
             spread.setdefault(net, []).append(index)
     shared = sorted(net for net, found in spread.items() if len(found) > 1)
-    spines = {net: width + 3000 + k * SPINE for k, net in enumerate(shared)}
+    spines = {net: -4000 - k * SPINE for k, net in enumerate(shared)}
     for channel in channels:
         channel.draw(blk, spines)
     for net, x in spines.items():
