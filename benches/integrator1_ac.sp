@@ -23,7 +23,9 @@ Vinn inn_src 0 0.3 ac 0.5 180
 Rinn inn_src inn 50
 
 * DUT AND BIAS
-* The second bias output sinks its 10 uA from VDD, since integrator 2 is not here.
+* The bias cell is read as a plain file, since it has no layout of its own. Its second output
+* sinks its 10 uA from VDD, since integrator 2 is not here.
+.include $ROOT/circuits/bias.spice
 XBIAS vdd 0 vref ib1 vdd vcm1 vcm2 bias
 XINT1 inp inn res res vgp vgn outp outn outp outn fast t0 t1 t2 t3 reset vcm1 ib1 vdd 0 integrator1
 
@@ -40,6 +42,16 @@ Vres res 0 0.6
 Vvg2 vg2 0 0.37
 XR2P outp vg2 0 rppd w=1u l=386.65u
 XR2N outn vg2 0 rppd w=1u l=386.65u
+
+* OPERATING POINT
+* On the extracted block at ss_cold, gmin and source stepping both fail and ngspice falls back
+* to a transient operating point, while the schematic converges. A guess at the bias and OTA
+* nodes and a 1e10 Ohm shunt at every node (0.1 nA per volt) let it converge directly. The
+* shunts move the gain at ss_cold by 0.01 dB.
+.option rshunt=1e10
+.nodeset v(vgp)=0.323 v(vgn)=0.323 v(outp)=0.39 v(outn)=0.39 v(ib1)=0.54
+.nodeset v(xbias.ng)=0.38 v(xbias.pg)=0.59 v(xbias.casc)=0.51 v(xbias.ns)=0.064 v(xbias.sense)=0.004
+.nodeset v(xint1.xota.d1a)=0.44 v(xint1.xota.d1b)=0.44 v(xint1.xota.tail)=0.84
 
 .control
 op
