@@ -10,7 +10,7 @@ XM1A d1a vgp tail vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124u pd=10
 XM1B d1b vgn tail vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124u pd=104u
 XMCA d1a vbc ca vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u          ; cascode, first stage gain
 XMCB d1b vbc cb vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
-XMLA ca vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; fixed half of the 20 uA load, long for flicker
+XMLA ca vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; fixed half of the 20 uA load, long for flicker, wide to stay saturated at ff_hot
 XMLB cb vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
 XMKA ca cmc vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; CM-controlled half, halves the CM loop gain
 XMKB cb cmc vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u

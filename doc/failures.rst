@@ -225,3 +225,49 @@ stall needs both. Each block alone at ff_hot converges in 2.6 to 3.6 iterations,
 the clock runs during the supply ramp (27). Holding the clock until the ramp had ended did not cure
 the whole loop at 1.32 V (24 a point over 8 us), and neither did an absolute tolerance of 1e-9. The
 cause is not found, and the runs are listed in signoff/pending.
+
+Integrator 1 gain at ff_hot with its whole virtual-ground network
+-----------------------------------------------------------------
+
+integrator1_ac loads each virtual ground with both DAC resistors as well as R_in and the T
+network, which puts vg at 0.323 V where ota1_loop has 0.36 V. OTA 1 then gave 59.7 dB at ff_hot,
+in the schematic and the extracted block alike. The first-stage loads sat at 0.27 V, close to
+their saturation edge, with 13 to 15 uS each. Two attempts were dropped:
+
+- A 3 um output NMOS (36 um wide) gave 60.2 dB, but its gate capacitance at d1 cost 14 degrees of
+  phase margin at ff_hot.
+- A 160 um by 3 um input pair gave 61.1 dB, but the margin fell to 35 degrees.
+
+Fix: both load halves and their diodes (XMNN, XMD1, XMD2) are 16 um wide at 4 um, which keeps
+them saturated. The extracted block then gives 61.8 dB at ff_hot, and ota1_loop 59.8 degrees.
+
+Phase margin lost to the first drawn integrator 1
+-------------------------------------------------
+
+The first layout interleaved the columns of the two C1 banks and ran tracks and spines at 0.45 um
+pitch. Extracted, the bottom plates of the two sides coupled by 359 fF and each d1 node carried
+310 to 440 fF, and ota1_loop at ff_hot read 38.5 degrees. Fix: each side of the bank is one half
+of the array, tracks are at 0.9 um and spines at 1.5 um, and the spines sit left of the device
+rows. The coupling between the sides fell to the one boundary and d1 to 160 to 190 fF.
+
+Layout rules met while drawing
+------------------------------
+
+- NBL.a: the kit's deck grows nBuLay inside every NWell wider than 3 um, and an ntap1 near the
+  well edge left a sliver. The PMOS row's NWell now reaches 2 um past every tap.
+- M2.b: a gate pin 0.45 um from the drain stub left 0.205 um of Metal2 beside the via pad. The
+  gate pin is 0.5 um from the last stripe.
+- LU.a: a 128 um output PMOS drawn as one PCell was 38 um wide, more than 20 um from a well tap
+  at its middle. It is drawn as two pieces with a tap between them.
+
+Operating point of integrator1_ac at ss_cold
+--------------------------------------------
+
+On the extracted block at ss_cold, gmin and source stepping both failed and ngspice fell back to
+a transient operating point, while the schematic converged. With an ideal 10 uA bias it
+converged, and with the 6.4 uA that the bias cell gives at ss_cold it did not, so the cause lies in
+the OTA at low current. Neither a larger gmin nor a 1e9 Ohm shunt on the resistor bodies helped.
+Fix: a guess at the bias and OTA nodes and a 1e10 Ohm shunt at every node (rshunt), which moves
+the gain by 0.01 dB. The convergence is narrow, because an ib1 guess of 0.54 V in place of 0.536 V
+failed with a 1e12 Ohm shunt. ota1_loop at ss_cold also falls back to a transient operating point
+in all six of its runs, on the schematic before the layout too, and that is not mended.
