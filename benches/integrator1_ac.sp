@@ -44,14 +44,19 @@ XR2P outp vg2 0 rppd w=1u l=386.65u
 XR2N outn vg2 0 rppd w=1u l=386.65u
 
 * OPERATING POINT
-* On the extracted block at ss_cold, gmin and source stepping both fail and ngspice falls back
-* to a transient operating point, while the schematic converges. A guess at the bias and OTA
-* nodes and a 1e10 Ohm shunt at every node (0.1 nA per volt) let it converge directly. The
-* shunts move the gain at ss_cold by 0.01 dB.
-.option rshunt=1e10
-.nodeset v(vgp)=0.323 v(vgn)=0.323 v(outp)=0.39 v(outn)=0.39 v(ib1)=0.54
-.nodeset v(xbias.ng)=0.38 v(xbias.pg)=0.59 v(xbias.casc)=0.51 v(xbias.ns)=0.064 v(xbias.sense)=0.004
-.nodeset v(xint1.xota.d1a)=0.44 v(xint1.xota.d1b)=0.44 v(xint1.xota.tail)=0.84
+* On the extracted block at ss_cold, gmin and source stepping fail and ngspice falls back to a
+* transient operating point, and removing a single 0.04 fF wire capacitor can decide it. The
+* guesses below are the ss_cold solution. With them, a 1e10 Ohm shunt at every node (0.1 nA per
+* volt, 0.01 dB of gain at ss_cold), a larger pivot ratio and more DC iterations, the operating
+* point converges directly at every corner.
+.option rshunt=1e10 pivrel=1e-2 itl1=500
+.nodeset v(vgp)=0.323 v(vgn)=0.323 v(outp)=0.383 v(outn)=0.383 v(ib1)=0.536 v(vcm1)=0.4
+.nodeset v(xbias.ng)=0.380 v(xbias.pg)=0.586 v(xbias.casc)=0.509 v(xbias.ns)=0.064 v(xbias.n1)=0.163
+.nodeset v(xbias.nc)=0.186 v(xbias.cd)=0.402 v(xbias.sense)=0.004 v(xbias.no1)=0.167 v(xbias.rmid)=0.2
+.nodeset v(xint1.xota.d1a)=0.438 v(xint1.xota.d1b)=0.438 v(xint1.xota.za)=0.438 v(xint1.xota.zb)=0.438
+.nodeset v(xint1.xota.tail)=0.837 v(xint1.xota.ca)=0.132 v(xint1.xota.cb)=0.132 v(xint1.xota.cmc)=0.357
+.nodeset v(xint1.xota.cmd)=0.336 v(xint1.xota.cms)=0.383 v(xint1.xota.etail)=0.891 v(xint1.xota.vbn)=0.352
+.nodeset v(xint1.xota.vbc)=0.512
 
 .control
 op

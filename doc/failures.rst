@@ -265,9 +265,13 @@ Operating point of integrator1_ac at ss_cold
 
 On the extracted block at ss_cold, gmin and source stepping both failed and ngspice fell back to
 a transient operating point, while the schematic converged. With an ideal 10 uA bias it
-converged, and with the 6.4 uA that the bias cell gives at ss_cold it did not, so the cause lies in
-the OTA at low current. Neither a larger gmin nor a 1e9 Ohm shunt on the resistor bodies helped.
-Fix: a guess at the bias and OTA nodes and a 1e10 Ohm shunt at every node (rshunt), which moves
-the gain by 0.01 dB. The convergence is narrow, because an ib1 guess of 0.54 V in place of 0.536 V
-failed with a 1e12 Ohm shunt. ota1_loop at ss_cold also falls back to a transient operating point
-in all six of its runs, on the schematic before the layout too, and that is not mended.
+converged, and with the 6.4 uA that the bias cell gives at ss_cold it did not. The failure is
+numerical: removing one 0.04 fF wire capacitor from the netlist let it converge, and a larger gmin
+or a 1e9 Ohm shunt on the resistor bodies did not. A guess at a few nodes with a 1e10 Ohm shunt
+at every node worked once and failed again after the capacitors were moved.
+
+Fix: the bench guesses every bias and OTA node at its ss_cold solution, and sets a 1e10 Ohm shunt
+at every node (rshunt, 0.01 dB of gain), a pivot ratio of 1e-2 and 500 DC iterations. It then
+converged directly at all three corners, and in 12 trials at ss_cold with 20 wire capacitors
+dropped at random. ota1_loop at ss_cold also falls back to a transient operating point in all
+six of its runs, on the schematic before the layout too, and that is not mended.

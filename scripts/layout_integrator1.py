@@ -151,13 +151,14 @@ def tap(blk, kind, x0, y0):
 
 
 def capacitor(blk, w, x0, y0):
-    """A lone MIM with both plates brought down to Metal4 below it."""
+    """A lone MIM with both plates brought up to Metal4 above it."""
     blk.pcell("cmim", {"w": um(w), "l": um(w)}, x0, y0)
-    blk.box("m5", x0 - 600, y0 - 3000, x0 + 1000, y0)
-    blk.via("v4", x0 + 200, y0 - 2500)
-    blk.box("tm1", x0 + w - 2000, y0 - 4500, x0 + w - 300, y0 + w // 2)
-    blk.stack("Metal4", "TopMetal1", x0 + w - 1000, y0 - 3500)
-    return [("top", x0 + w - 1000, y0 - 3500), ("bottom", x0 + 200, y0 - 2500)], x0 + w + 4000
+    top = y0 + w
+    blk.box("m5", x0 - 600, top, x0 + 1000, top + 3000)
+    blk.via("v4", x0 + 200, top + 2500)
+    blk.box("tm1", x0 + w - 2000, y0 + w // 2, x0 + w - 300, top + 4500)
+    blk.stack("Metal4", "TopMetal1", x0 + w - 1000, top + 3500)
+    return [("top", x0 + w - 1000, top + 3500), ("bottom", x0 + 200, top + 2500)], x0 + w + 4000
 
 
 class Channel:
@@ -393,32 +394,35 @@ def array(blk, x0, y0):
     blk.hwire("m4", bus["fbn"], xs[COLUMNS + 1] + UNIT // 2, right)
     blk.vwire("m4", right, bus["fbn"], stack_y)
     drops += [("fbp", left, stack_y), ("fbn", right, stack_y)]
-    return drops, right
+    return drops
 
 
 # BLOCK
+
+def capacitors(blk, channel, x):
+    """Miller and feed-forward capacitors beside the resistors, their plates up into its channel."""
+    for top_net, bottom_net, size in (("za", "outn", MILLER), ("zb", "outp", MILLER),
+                                      ("fbp", "cms", FEEDFORWARD), ("fbn", "cms", FEEDFORWARD)):
+        found, x = capacitor(blk, size, x, channel.y0 - 6000 - size)
+        nets = {"top": top_net, "bottom": bottom_net}
+        channel.drops += [(nets[terminal], px, py) for terminal, px, py in found]
+
 
 def build():
     blk = Block("integrator1")
     channels = []
     y = 0
     for kind, items in (("r", resistors()), ("n", nmos_row()), ("p", pmos_row()), ("n", switch_row())):
-        pins, _, top = row(blk, kind, items, y)
+        pins, right, top = row(blk, kind, items, y)
         channel = Channel(top + 800)
         channel.stubs = pins
+        if kind == "r":
+            capacitors(blk, channel, right + 6000)
         channels.append(channel)
         y = channel.top() + 2500
 
-    # capacitors above the switches
-    y += 6000
-    drops, x = array(blk, 2000, y)
-    x += 6000
-    for top_net, bottom_net, size in (("za", "outn", MILLER), ("zb", "outp", MILLER),
-                                      ("fbp", "cms", FEEDFORWARD), ("fbn", "cms", FEEDFORWARD)):
-        found, x = capacitor(blk, size, x, y)
-        nets = {"top": top_net, "bottom": bottom_net}
-        drops += [(nets[terminal], px, py) for terminal, px, py in found]
-    channels[-1].drops = drops
+    # C1 array above the switches
+    channels[-1].drops = array(blk, 2000, y + 6000)
 
     # spines for nets that appear in more than one channel, left of the rows
     spread = {}
