@@ -6,12 +6,12 @@ XMB ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u p
 XMT tail ibias vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=15.9p ad=12.2p ps=83.1u pd=67u        ; 80 uA, OTA 2 must settle the Cc step in the fast range
 
 * INPUT PAIR
-XM1A d1a vgp tail vdd sg13_lv_pmos w=80u l=1u ng=8 as=19.8p ad=15.2p ps=100u pd=83u            ; its noise is shaped by integrator 1
-XM1B d1b vgn tail vdd sg13_lv_pmos w=80u l=1u ng=8 as=19.8p ad=15.2p ps=100u pd=83u
+XM1A d1a vgp tail vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u          ; short, so its gate capacitance keeps beta up in the fast range
+XM1B d1b vgn tail vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 XMCA d1a vbc ca vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u        ; cascode, first stage gain
 XMCB d1b vbc cb vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
-XMLA ca vbn vss vss sg13_lv_nmos w=24u l=4u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u          ; fixed 30 uA of the 40 uA load
-XMLB cb vbn vss vss sg13_lv_nmos w=24u l=4u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u
+XMLA ca vbn vss vss sg13_lv_nmos w=26u l=4u ng=6 as=6.24p ad=4.94p ps=37.5u pd=28.3u            ; fixed 30 uA of the 40 uA load, wider than XMNN for its lower Vds
+XMLB cb vbn vss vss sg13_lv_nmos w=26u l=4u ng=6 as=6.24p ad=4.94p ps=37.5u pd=28.3u
 XMKA ca cmc vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u           ; CM-controlled quarter, keeps the CM loop gain down
 XMKB cb cmc vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XMBN vbn ibias vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.5u pd=33.5u       ; 30 uA for the fixed part

@@ -225,3 +225,49 @@ stall needs both. Each block alone at ff_hot converges in 2.6 to 3.6 iterations,
 the clock runs during the supply ramp (27). Holding the clock until the ramp had ended did not cure
 the whole loop at 1.32 V (24 a point over 8 us), and neither did an absolute tolerance of 1e-9. The
 cause is not found, and the runs are listed in signoff/pending.
+
+Direct-path step short in the fast range
+----------------------------------------
+
+loop_fast read the ELD step at 0.78 of nominal at tt and 0.68 at ss_cold, against 0.943 in the
+slow range. The tt waveform showed y2 moving about 40 mV the wrong way at each DAC edge and
+settling over 20 to 30 ns. The wrong-way move is the Cc charge shared across C2 before OTA 2
+responds, and it is not the fault. We separated the causes with a hand bench of integrator 2,
+dac_eld, dac_nrz and the comparator, fed from a kit register (sg13g2_dfrbp_1) with a fixed bit
+pattern and y1 held at zero, and with the same fit as the loop's measurement:
+
+- With the resistor DAC off, the Cc step alone read 0.98 at 36.6 ns. With the Cc drive held still,
+  the resistor DAC alone read -0.17, and both together read 0.81. The step itself was complete. The
+  loss came from the resistor DAC, whose ramp reaches y2 late by OTA 2's settling time. A lag of d
+  reads as a direct path short by a2 d / Ts, which is 2.6% of nominal for each nanosecond in the
+  fast range and a quarter of that in the slow range.
+- OTA 2 was slow in the fast range because vg2 carried the disabled Cc slices (0.70 pF, their plates
+  held at VSS) and the gate of an 80 um by 1 um input pair (0.52 pF). Feedback factor was about 0.5.
+- At ss_cold the Cc drivers' PMOS pair ran in weak inversion from 0.6 V and charged a plate at about
+  2.4 uA, so the plate reached 95% of VREF 41 ns after the clock edge, and the Cc step alone read
+  0.90.
+- An ideal current DAC in place of dac_nrz read -0.121 against -0.123, so the switch drivers'
+  feedthrough is not a cause.
+
+Fix: every switched Cc slice now has a series switch at vg2, and a disabled slice has both plates
+at VSS. OTA 2's input pair is 40 um by 0.5 um. The driver PMOS pairs are sized at about 0.07 um per
+fF of slice, behind one buffer per bank, and reach 95% of VREF 9 ns after the edge at ss_cold. The
+loop then read 0.826 (tt), 0.832 (ss_cold) and 0.824 (ff_hot) in the fast range, and 0.936 in the
+slow range at tt.
+
+What remains is OTA 2's own lag of about 3 ns, the register's clock-to-output delay, and the
+measurement itself. The fit takes y2 before the edge at 0.9 ns (a fortieth of its window) ahead
+of the rising clock, and the resistor DAC's drift at the old bit over that interval counts against
+the step. Refitting the same loop waveforms with that sample at the edge gives 0.849 at tt and
+0.851 at ss_cold, so the measurement reads about 0.024 low in both ranges.
+
+Integrator 2 common mode below VCM2
+-----------------------------------
+
+In ota2_loop at tt, integrator 2's outputs sat 36 mV below VCM2 (34 mV at ss_cold, 44 mV at
+ff_hot), and loop_fast printed reset_cm2 = 40.6 mV at tt against the 50 mV limit. The same offset
+held while the loop ran. The fixed part of each first-stage load delivered 28.4 uA instead of
+30 uA, because it sits at 0.18 V against its diode's 0.37 V, and the CM-controlled quarter lost 7%
+in the same way. The CM amplifier's pair then ran 3 uA out of balance. Fix: the fixed loads are
+26 um wide against their 24 um diode. The output common mode is now within 6.4 mV of VCM2 at the
+three corners, and reset_cm2 read 5.6 mV (tt), 10.5 mV (ss_cold) and 4.0 mV (ff_hot).
