@@ -1,5 +1,5 @@
 * OTA 2: OTA 1 core with an NMOS CM amplifier for the 0.6 V output
-.subckt ota2 vgp vgn outp outn senp senn vcm ibias vdd vss
+.subckt ota2 vgp vgn outp outn senp senn vcm reset ibias vdd vss
 
 * BIAS AND TAIL
 XMB ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u      ; 10 uA reference, low density for tail headroom
@@ -24,6 +24,11 @@ XM2A outn d1a vss vss sg13_lv_nmos w=40u l=2u ng=8 as=9.8p ad=7.6p ps=59.6u pd=4
 XM2B outp d1b vss vss sg13_lv_nmos w=40u l=2u ng=8 as=9.8p ad=7.6p ps=59.6u pd=41.5u
 XMP2A outn ibias vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=35.3p ad=30.4p ps=195u pd=166u    ; long for gain, about 110 uA
 XMP2B outp ibias vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=35.3p ad=30.4p ps=195u pd=166u
+
+* RESET
+* Shorting the first-stage outputs takes away the differential gain that would amplify what the
+* DAC current leaves across the virtual-ground switch.
+XMRD d1a reset d1b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * MILLER COMPENSATION
 XRZA d1a za vss rppd w=1u l=11.6u                                                              ; 3 kOhm puts the zero in the left half plane
@@ -85,7 +90,7 @@ XCW fb vss cparasitic c=50f                                                     
 .ends i2_bank
 
 .subckt integrator2 inp inn vgp vgn outp outn fbp fbn fast trim0 trim1 trim2 trim3 reset vcm ibias vdd vss
-XOTA vgp vgn outp outn fbp fbn vcm ibias vdd vss ota2
+XOTA vgp vgn outp outn fbp fbn vcm reset ibias vdd vss ota2
 
 * INPUT RESISTORS
 XRIP inp vgp vss rppd w=1u l=386.65u                                                           ; R2, 100 kOhm
@@ -111,13 +116,16 @@ XBP vgp fbp fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s
 XBN vgn fbn fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vss i2_bank
 
 * RESET
-* Reset shorts each pair of nodes differentially, so each keeps its own common mode. The output
-* switch must overpower the second stage, which amplifies what the DAC current leaves across the
-* virtual-ground switch.
+* Reset shorts each pair of nodes differentially, so each keeps its own common mode, and a switch
+* in OTA 2 takes away its differential gain. Each R2 is bypassed as well, which holds vg2 at
+* integrator 1's output common mode. Without that, a rising output at power-up lifted vg2 through
+* C2 past the input pair's headroom at ss_cold, and both outputs latched near VDD.
 XIR reset resetb vdd vss i2_inv
 XMRO outp reset outn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u       ; gate pair, the outputs sit at 0.6 V
 XMROP outp resetb outn vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMRV vgp reset vgn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMRIP inp reset vgp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; narrow, so it leaks little across R2 at ff_hot
+XMRIN inn reset vgn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 XCVP vgp vss cparasitic c=40f

@@ -264,10 +264,27 @@ the step. Refitting the same loop waveforms with that sample at the edge gives 0
 Integrator 2 common mode below VCM2
 -----------------------------------
 
-In ota2_loop at tt, integrator 2's outputs sat 36 mV below VCM2 (34 mV at ss_cold, 44 mV at
-ff_hot), and loop_fast printed reset_cm2 = 40.6 mV at tt against the 50 mV limit. The same offset
-held while the loop ran. The fixed part of each first-stage load delivered 28.4 uA instead of
-30 uA, because it sits at 0.18 V against its diode's 0.37 V, and the CM-controlled quarter lost 7%
-in the same way. The CM amplifier's pair then ran 3 uA out of balance. Fix: the fixed loads are
-26 um wide against their 24 um diode. The output common mode is now within 6.4 mV of VCM2 at the
-three corners, and reset_cm2 read 5.6 mV (tt), 10.5 mV (ss_cold) and 4.0 mV (ff_hot).
+In ota2_loop at tt, integrator 2's outputs sat 36 mV below VCM2 (34 mV at ss_cold, 44 mV at ff_hot),
+and loop_fast printed reset_cm2 = 40.6 mV at tt and 52.5 mV at ff_hot against the 50 mV limit. The
+same offset held while the loop ran. The fixed part of each first-stage load delivered 28.4 uA
+instead of 30 uA, because it sits at 0.18 V against its diode's 0.37 V, and the CM-controlled
+quarter lost 7% in the same way. The CM amplifier's pair then ran 3 uA out of balance. Fix: the
+fixed loads are 26 um wide against their 24 um diode. The output common mode is now within 6.4 mV of
+VCM2 at the three corners, and reset_cm2 read 5.6 mV (tt), 10.5 mV (ss_cold) and 4.0 mV (ff_hot).
+
+Integrator 2 latched at VDD under reset at power-up
+---------------------------------------------------
+
+In loop_slow at ss_cold, integrator 2's outputs rose to 1.0 V on the 1.08 V supply within 0.2 us
+of the end of the supply ramp and stayed there, with reset held, until about 2.1 us. A hand rerun
+of the first 3.6 us with OTA 2's inner nodes saved showed vg2 at 0.57 to 0.60 V, the tail node at
+1.047 V and d1 at 0.09 V. When the output common mode rises, C2 lifts vg2, the PMOS pair loses the
+little headroom its tail has at ss_cold, the fixed loads pull d1 down and the outputs rise further.
+The CM amplifier controls only a quarter of the load and cannot pull out of it. vg2 then recovers
+only through R2 and the C2 slice switches, which are weak with vg2 that high. After the escape the
+outputs were still 100 to 120 mV apart. With the faster OTA 2 above, the escape came at 2.7 us, 0.4 us
+before the bench releases reset. Short runs in the fast range did not latch.
+
+Fix: under reset each R2 is bypassed by a 1 um switch, which holds vg2 at integrator 1's output
+common mode (about 0.38 V), and a switch across d1a and d1b takes away OTA 2's differential gain.
+The same hand rerun then held the outputs at 0.594 and 0.593 V from 1.2 us until release.
