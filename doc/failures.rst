@@ -252,7 +252,7 @@ pattern and y1 held at zero, and with the same fit as the loop's measurement:
 Fix: every switched Cc slice now has a series switch at vg2, and a disabled slice has both plates
 at VSS. OTA 2's input pair is 40 um by 0.5 um. The driver PMOS pairs are sized at about 0.07 um per
 fF of slice, behind one buffer per bank, and reach 95% of VREF 9 ns after the edge at ss_cold. The
-loop then read 0.826 (tt), 0.832 (ss_cold) and 0.824 (ff_hot) in the fast range, and 0.936 in the
+loop then read 0.826 (tt), 0.832 (ss_cold) and 0.824 (ff_hot) in the fast range, and 0.937 in the
 slow range at tt.
 
 What remains is OTA 2's own lag of about 3 ns, the register's clock-to-output delay, and the
@@ -275,16 +275,20 @@ VCM2 at the three corners, and reset_cm2 read 5.6 mV (tt), 10.5 mV (ss_cold) and
 Integrator 2 latched at VDD under reset at power-up
 ---------------------------------------------------
 
-In loop_slow at ss_cold, integrator 2's outputs rose to 1.0 V on the 1.08 V supply within 0.2 us
-of the end of the supply ramp and stayed there, with reset held, until about 2.1 us. A hand rerun
-of the first 3.6 us with OTA 2's inner nodes saved showed vg2 at 0.57 to 0.60 V, the tail node at
-1.047 V and d1 at 0.09 V. When the output common mode rises, C2 lifts vg2, the PMOS pair loses the
-little headroom its tail has at ss_cold, the fixed loads pull d1 down and the outputs rise further.
-The CM amplifier controls only a quarter of the load and cannot pull out of it. vg2 then recovers
-only through R2 and the C2 slice switches, which are weak with vg2 that high. After the escape the
-outputs were still 100 to 120 mV apart. With the faster OTA 2 above, the escape came at 2.7 us, 0.4 us
-before the bench releases reset. Short runs in the fast range did not latch.
+In loop_slow at ss_cold, integrator 2's outputs rose to 1.0 V on the 1.08 V supply within 0.2 us of
+the end of the supply ramp and stayed there, with reset held, until about 2.1 us. A hand rerun of
+the first 3.6 us with OTA 2's inner nodes saved showed vg2 at 0.57 to 0.60 V, the tail node at 1.047
+V and d1 at 0.09 V. When the output common mode rises, C2 lifts vg2, the PMOS pair loses the little
+headroom its tail has at ss_cold, the fixed loads pull d1 down and the outputs rise further. The CM
+amplifier controls only a quarter of the load and cannot pull out of it. vg2 then recovers only
+through R2 and the C2 slice switches, which are weak with vg2 that high. After the escape the
+outputs were still 100 to 120 mV apart. With the faster OTA 2 above, the escape came at 2.7 us, 0.4
+us before the bench releases reset. The fast-range runs at ss_cold did not latch.
 
 Fix: under reset each R2 is bypassed by a 1 um switch, which holds vg2 at integrator 1's output
 common mode (about 0.38 V), and a switch across d1a and d1b takes away OTA 2's differential gain.
-The same hand rerun then held the outputs at 0.594 and 0.593 V from 1.2 us until release.
+The same hand rerun then held the outputs at 0.594 and 0.593 V from 1.2 us until release. In the
+loop runs at +0.5 FS, reset_y2 was 0.01 to 0.76 mV in the fast range at tt, ss_cold and ff_hot and
+0.16 to 6.8 mV in the slow range at tt and ff_hot, and reset_cm2 stayed within 5.7 mV. The slow
+range at ss_cold stopped in the solver at 33 us, long after release, with 0.42 mV and 6.6 mV at
+release in the waveform it wrote.
