@@ -284,3 +284,70 @@ at every node (rshunt, 0.01 dB of gain), a pivot ratio of 1e-2 and 500 DC iterat
 converged directly at all three corners, and in 12 trials at ss_cold with 20 wire capacitors
 dropped at random. ota1_loop at ss_cold also falls back to a transient operating point in all
 six of its runs, on the schematic before the layout too, and that is not mended.
+
+Direct-path step short in the fast range
+----------------------------------------
+
+loop_fast read the ELD step at 0.78 of nominal at tt and 0.68 at ss_cold, against 0.943 in the
+slow range. The tt waveform showed y2 moving about 40 mV the wrong way at each DAC edge and
+settling over 20 to 30 ns. The wrong-way move is the Cc charge shared across C2 before OTA 2
+responds, and it is not the fault. We separated the causes with a hand bench of integrator 2,
+dac_eld, dac_nrz and the comparator, fed from a kit register (sg13g2_dfrbp_1) with a fixed bit
+pattern and y1 held at zero, and with the same fit as the loop's measurement:
+
+- With the resistor DAC off, the Cc step alone read 0.98 at 36.6 ns. With the Cc drive held still,
+  the resistor DAC alone read -0.17, and both together read 0.81. The step itself was complete. The
+  loss came from the resistor DAC, whose ramp reaches y2 late by OTA 2's settling time. A lag of d
+  reads as a direct path short by a2 d / Ts, which is 2.6% of nominal for each nanosecond in the
+  fast range and a quarter of that in the slow range.
+- OTA 2 was slow in the fast range because vg2 carried the disabled Cc slices (0.70 pF, their plates
+  held at VSS) and the gate of an 80 um by 1 um input pair (0.52 pF). Feedback factor was about 0.5.
+- At ss_cold the Cc drivers' PMOS pair ran in weak inversion from 0.6 V and charged a plate at about
+  2.4 uA, so the plate reached 95% of VREF 41 ns after the clock edge, and the Cc step alone read
+  0.90.
+- An ideal current DAC in place of dac_nrz read -0.121 against -0.123, so the switch drivers'
+  feedthrough is not a cause.
+
+Fix: every switched Cc slice now has a series switch at vg2, and a disabled slice has both plates
+at VSS. OTA 2's input pair is 40 um by 0.5 um. The driver PMOS pairs are sized at about 0.07 um per
+fF of slice, behind one buffer per bank, and reach 95% of VREF 9 ns after the edge at ss_cold. The
+loop then read 0.826 (tt), 0.832 (ss_cold) and 0.824 (ff_hot) in the fast range, and 0.937 in the
+slow range at tt.
+
+What remains is OTA 2's own lag of about 3 ns, the register's clock-to-output delay, and the
+measurement itself. The fit takes y2 before the edge at 0.9 ns (a fortieth of its window) ahead
+of the rising clock, and the resistor DAC's drift at the old bit over that interval counts against
+the step. Refitting the same loop waveforms with that sample at the edge gives 0.849 at tt and
+0.851 at ss_cold, so the measurement reads about 0.024 low in both ranges.
+
+Integrator 2 common mode below VCM2
+-----------------------------------
+
+In ota2_loop at tt, integrator 2's outputs sat 36 mV below VCM2 (34 mV at ss_cold, 44 mV at ff_hot),
+and loop_fast printed reset_cm2 = 40.6 mV at tt and 52.5 mV at ff_hot against the 50 mV limit. The
+same offset held while the loop ran. The fixed part of each first-stage load delivered 28.4 uA
+instead of 30 uA, because it sits at 0.18 V against its diode's 0.37 V, and the CM-controlled
+quarter lost 7% in the same way. The CM amplifier's pair then ran 3 uA out of balance. Fix: the
+fixed loads are 26 um wide against their 24 um diode. The output common mode is now within 6.4 mV of
+VCM2 at the three corners, and reset_cm2 read 5.6 mV (tt), 10.5 mV (ss_cold) and 4.0 mV (ff_hot).
+
+Integrator 2 latched at VDD under reset at power-up
+---------------------------------------------------
+
+In loop_slow at ss_cold, integrator 2's outputs rose to 1.0 V on the 1.08 V supply within 0.2 us of
+the end of the supply ramp and stayed there, with reset held, until about 2.1 us. A hand rerun of
+the first 3.6 us with OTA 2's inner nodes saved showed vg2 at 0.57 to 0.60 V, the tail node at 1.047
+V and d1 at 0.09 V. When the output common mode rises, C2 lifts vg2, the PMOS pair loses the little
+headroom its tail has at ss_cold, the fixed loads pull d1 down and the outputs rise further. The CM
+amplifier controls only a quarter of the load and cannot pull out of it. vg2 then recovers only
+through R2 and the C2 slice switches, which are weak with vg2 that high. After the escape the
+outputs were still 100 to 120 mV apart. With the faster OTA 2 above, the escape came at 2.7 us, 0.4
+us before the bench releases reset. The fast-range runs at ss_cold did not latch.
+
+Fix: under reset each R2 is bypassed by a 1 um switch, which holds vg2 at integrator 1's output
+common mode (about 0.38 V), and a switch across d1a and d1b takes away OTA 2's differential gain.
+The same hand rerun then held the outputs at 0.594 and 0.593 V from 1.2 us until release. In the
+loop runs at +0.5 FS, reset_y2 was 0.01 to 0.76 mV in the fast range at tt, ss_cold and ff_hot and
+0.16 to 6.8 mV in the slow range at tt and ff_hot, and reset_cm2 stayed within 5.7 mV. The slow
+range at ss_cold stopped in the solver at 33 us, long after release, with 0.42 mV and 6.6 mV at
+release in the waveform it wrote.
