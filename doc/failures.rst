@@ -127,7 +127,13 @@ and +0.5 FS stopped at 1.71 us, loop_slow at tt and +0.5 FS at 18.2 us, and mism
 15 at 1.55 and 0.90 us, all at node vref, and sample 1 at 8.06 us at node clk. Holding the clock
 low until the supply ramp had ended let the ss_cold run finish (0.208 % FS, ELD step 0.676, a
 signoff sim run), but moved the loop_slow stop to 9.44 us at node vref, so it is not in the
-benches. The stops are listed in signoff/pending.
+benches.
+
+With the sparse solver and the reduced ctrl, every one of these runs finished, but mismatch sample
+14 stopped at 1.22 us with a timestep too small at node clk, just after the supply ramp. The clock
+net had no capacitance of its own beyond the gates, behind the bench's 50 Ohm. Fix: the clock
+route gets its estimated wire load (20 fF), with which a hand rerun of that sample ran through
+(10 fF and 50 fF did too).
 
 ELD step read at the wrong instant
 ----------------------------------
