@@ -1,7 +1,9 @@
 startup: bias block after a slow supply ramp from zero
 
 * SUPPLY AND REFERENCE
-VSUP sup 0 PWL(0 0 200u {vdd})
+.param ramp = 200u
+.csparam ramp = {ramp}
+VSUP sup 0 PWL(0 0 {ramp} {vdd})
 RSUP sup vdd 2
 VREFS refsrc 0 {vref}
 RREF refsrc vref 50
@@ -22,7 +24,8 @@ XCM2 vdd vcm2 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 save v(vdd) v(vcm1) v(vcm2) i(vld1) i(vld2) i(vblk)
-tran 10n 300u 0 50n uic
+let tstop = ramp + 100u
+tran 10n $&tstop 0 50n uic
 
 let iload = i(vld1)
 let npts = length(iload)

@@ -225,3 +225,22 @@ stall needs both. Each block alone at ff_hot converges in 2.6 to 3.6 iterations,
 the clock runs during the supply ramp (27). Holding the clock until the ramp had ended did not cure
 the whole loop at 1.32 V (24 a point over 8 us), and neither did an absolute tolerance of 1e-9. The
 cause is not found, and the runs are listed in signoff/pending.
+
+Bias left compliance at 125 C
+-----------------------------
+
+At slow MOS with bcs resistors, 1.08 V and 125 C, a crossing of the specification's ranges that no
+locked corner reaches, the reference settled 58.4 us after a 1 ms supply ramp and 11.6 us after the
+startup bench's 200 us ramp, against 20 us. The current there was 17.7 uA, and the OTA's diode load
+left ibias1 at 0.36 V at full supply and at 0.28 V with VDD still 8% short. The output cascodes had
+their gates at casc (0.735 V) and kept 0.06 V across them, so the output current moved 0.7% for
+each 1% of supply over the top 10% of the ramp. Lowering only the output cascodes' gate did not
+help, because XMO1 then saw less Vds than XMN1, and moving XMC1 with them raised the core current
+by up to 55% at tt, with XMN1 close to triode.
+
+Fix: XMN1, XMN2 and the output devices are four times wider and run near weak inversion, the
+cascodes are four times wider, and XMC1 and the output cascodes take their gates from cd, at the
+foot of the cascode resistor (XRC 33k, XMND 2.5 um). XRS is 24.07 um for 10 uA at tt. At the
+crossing the current is 16.5 uA and is within 2% before VDD reaches 90% on ramps of 200 us, 1 ms
+and 2 ms. The row bias_startup_time_hot holds the nearest case that the locked corners reach (slow
+MOS, 1.08 V, 125 C, wcs resistors, 2 ms ramp), where the first bias read 35.1 us.
