@@ -21,19 +21,27 @@ XMpreon reset_n clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 XMprexp xp clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; small, 40 ns of precharge is ample
 XMprexn xn clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; matched to XMprexp
 
+* LATCH BUFFERS
+* An inverter on each side gives set_n and reset_n the same load whatever bit the latch holds.
+* Driven straight into the NAND stacks, the load depended on the stored bit through the PMOS
+* gate capacitance, and at ff, 125 C and 1.08 V with a 0.65 V input common mode the latch
+* flipped at every decision against 1 mV.
+XMbufsn set set_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; light load on the StrongARM output
+XMbufsp set set_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; twice the NMOS, set rises while set_n falls
+XMbufrn rst reset_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; matched to XMbufsn
+XMbufrp rst reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; matched to XMbufsp
+
 * SR LATCH
-* set_n falls when inp is above inn, which sets q. Each latch input drives the bottom device of its
-* NMOS stack. That device is on in precharge and holds its drain at vss, so the load on set_n and
-* reset_n does not depend on the stored bit. With the inputs at the top of the stacks the latch
-* decided for the stored bit at 1 mV.
-XMsetn1 setmid set_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u    ; standard-cell NAND2 size
-XMsetn2 q qb setmid vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u    ; standard-cell NAND2 size
-XMsetp1 q set_n vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u    ; standard-cell NAND2 size
-XMsetp2 q qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u    ; standard-cell NAND2 size
-XMrstn1 rstmid reset_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u    ; matched to XMsetn1
-XMrstn2 qb q rstmid vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u    ; matched to XMsetn2
-XMrstp1 qb reset_n vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u    ; matched to XMsetp1
-XMrstp2 qb q vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u    ; matched to XMsetp2
+* set rises when inp is above inn, which sets q. The buffers make the inputs active high, so the
+* latch is built from two NOR2 gates.
+XMsetn1 qb set vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u    ; standard-cell NOR2 size
+XMsetn2 qb q vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u    ; standard-cell NOR2 size
+XMsetp1 setmid set vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.76p ad=0.76p ps=5.16u pd=5.16u    ; series pair, twice the NAND2 width
+XMsetp2 qb q setmid vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.76p ad=0.76p ps=5.16u pd=5.16u    ; series pair, twice the NAND2 width
+XMrstn1 q rst vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u    ; matched to XMsetn1
+XMrstn2 q qb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u    ; matched to XMsetn2
+XMrstp1 rstmid rst vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.76p ad=0.76p ps=5.16u pd=5.16u    ; matched to XMsetp1
+XMrstp2 q qb rstmid vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.76p ad=0.76p ps=5.16u pd=5.16u    ; matched to XMsetp2
 
 * WIRE LOADS
 Xwireset set_n vss cparasitic c=1f

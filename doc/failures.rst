@@ -244,3 +244,16 @@ foot of the cascode resistor (XRC 33k, XMND 2.5 um). XRS is 24.07 um for 10 uA a
 crossing the current is 16.5 uA and is within 2% before VDD reaches 90% on ramps of 200 us, 1 ms
 and 2 ms. The row bias_startup_time_hot holds the nearest case that the locked corners reach (slow
 MOS, 1.08 V, 125 C, wcs resistors, 2 ms ramp), where the first bias read 35.1 us.
+
+Comparator flipped at every decision at ff, 125 C and 1.08 V
+------------------------------------------------------------
+
+At ff MOS with wcs passives, 1.08 V and 125 C, a crossing of the ranges, the comparator bench
+counted 18 decision errors in 6 decisions: q toggled at every decision, against the 1 mV overdrive.
+The locked ff_hot corner at 1.08 V did the same with the input common mode at 0.65 V. Each
+StrongARM output drove one input of the NAND SR latch directly, and the PMOS of that NAND presents
+a gate capacitance that depends on the stored bit. At ff and 125 C the pair's gain before the latch
+regenerates is low, so the difference decided for the other bit. Fix: an inverter after each
+StrongARM output, which loads set_n and reset_n the same whatever the stored bit, and an SR latch of
+two NOR2 gates on the now active-high signals. The delay at ss_cold rose from 0.889 to 0.986 ns.
+The row comparator_decisions_hot holds ff_hot at 1.08 V and 0.65 V.
