@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CTRL_PORTS := clk rst_n decision bit bitb dout reset vdd vss
 
-.PHONY: all ctrl logic-reset unit test signoff demo clean
+.PHONY: all ctrl logic-reset unit test signoff demo crossings crossings-blocks crossings-loop crossing-runs clean
 
 all: ctrl
 
@@ -47,6 +47,37 @@ signoff: all
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, run by hand and
+# recorded in doc/crossings.rst. A loop_fast run takes about 5 CPU minutes.
+CROSSINGS := crossings/godelta_crossings.toml
+CROSSING_CORNERS := ss_cold fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot
+CROSSING_JOBS ?= 2
+
+crossings: crossings-blocks crossings-loop
+
+crossings-blocks: all
+	$(MAKE) --no-print-directory crossing-runs BENCHES="ota1_loop ota2_loop comparator startup"
+
+crossings-loop: all
+	$(MAKE) --no-print-directory crossing-runs BENCHES=loop_fast
+
+crossing-runs:
+	mkdir -p build/crossings
+	status=0; for bench in $(BENCHES); do \
+		case $$bench in \
+			startup) at="--at ramp=200u,1m" ;; \
+			loop_fast) at="--at dc_input=0.5 --samples 0" ;; \
+			*) at="" ;; \
+		esac; \
+		for corner in $(CROSSING_CORNERS); do \
+			log=build/crossings/$$bench.$$corner.log; \
+			$(SIGNOFF) sim -j $(CROSSING_JOBS) $(CROSSINGS) $$bench --corner $$corner $$at \
+				--out build/crossings/$$bench.$$corner > $$log 2>&1 || status=1; \
+			cat $$log; \
+		done; \
+	done; exit $$status
 
 clean:
 	rm -rf build
