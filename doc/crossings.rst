@@ -1,0 +1,249 @@
+Crossing runs
+=============
+
+The locked corners (tt, ss_cold and ff_hot) tie process, supply, temperature and passives
+together. The specification's ranges allow other crossings, and before the corners count as
+closed we run each block's shortest bench once at each of them. The crossings are corners of
+crossings/godelta_crossings.toml, which includes signoff/godelta.toml, so the benches, cells,
+rows and spice options are the sign-off's own. CI does not run them.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 10 12 34
+
+   * - Crossing
+     - MOS
+     - VDD
+     - Temp
+     - Passives
+     - Case
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - slow and cold, the locked corner itself
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 125 C
+     - bcs
+     - fast and hot at low supply
+   * - slow_bcs_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+     - passives against transistors
+   * - slow_bcs_hot
+     - ss
+     - 1.08 V
+     - 125 C
+     - bcs
+     - passives against transistors
+   * - fast_wcs_cold
+     - ff
+     - 1.08 V
+     - -40 C
+     - wcs
+     - passives against transistors
+   * - fast_wcs_hot
+     - ff
+     - 1.08 V
+     - 125 C
+     - wcs
+     - passives against transistors
+
+The passives-against-transistors crossings run at 1.08 V. With slow MOS and bcs resistors the
+bias current is 1.65 times typical while the slow devices have the least headroom, and the low
+supply takes that headroom away. For fast MOS with wcs passives the high supply was the
+candidate, because output conductance and leakage rise with it. We ran the OTA and comparator
+benches at both ends before choosing, with the same corners at 1.32 V in a configuration that was
+not kept, and the low supply was worse in every figure we compared:
+
+- ff, wcs, 125 C: OTA 1 gain 64.2 dB at 1.08 V against 64.7 dB at 1.32 V, and OTA 2 common-mode
+  margin 65.0 against 66.7 degrees (fast range). The first comparator failed at 1.08 V only.
+- ff, wcs, -40 C: OTA 1 gain 72.5 against 72.8 dB, OTA 2 common-mode margin 69.7 against 70.5
+  degrees (fast range).
+- ss, bcs, 125 C: OTA 2 common-mode margin 36.9 against 60.1 degrees, and OTA 1 common-mode margin
+  59.2 against 64.9 degrees (fast range).
+- ss, bcs, -40 C: OTA 2 common-mode margin 62.6 against 66.0 degrees (fast range).
+
+Runs
+----
+
+``make crossings-blocks`` runs ota1_loop, ota2_loop, comparator and startup, and
+``make crossings-loop`` runs loop_fast. Each run is
+``signoff sim -j 2 crossings/godelta_crossings.toml BENCH --corner CROSSING`` into
+build/crossings/, with ``--at ramp=200u,1m`` for startup and ``--at dc_input=0.5 --samples 0`` for
+loop_fast. Every figure below is from the schematic, made on the tree of commit 59c8189 (the bias
+and comparator as mended in doc/failures.rst, and main's three-flip-flop ctrl with the sparse
+solver). The six loop_fast runs took 31.3 CPU minutes in all, 226 to 420 s each.
+
+The integrator benches run both ranges, and their figures are given as slow range / fast range
+with the gain from the slow range. The comparator runs at a 0.6 V input common mode and, for
+comparator_decisions_hot, at 0.65 V. The startup figures hold for both ramps, which gave the same
+numbers. The loop rows model_agreement (no model yet) and supply_current (a typical-corner row) are
+left out. Both targets end with an error, crossings-blocks because of the miss below and
+crossings-loop because model_agreement has no figure to read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 58 15
+
+   * - Bench
+     - Crossing
+     - Figures against the rows' limits
+     - Verdict
+   * - ota1_loop
+     - ss_cold
+     - gain 73.4 dB (60 min), margin 85.2 / 92.0 deg (55 min), CM margin 75.4 / 75.2 deg (45 min)
+     - met
+   * - ota1_loop
+     - fast_hot_low
+     - gain 62.2 dB, margin 66.4 / 77.2 deg, CM margin 63.5 / 63.3 deg
+     - met
+   * - ota1_loop
+     - slow_bcs_cold
+     - gain 72.5 dB, margin 74.1 / 83.1 deg, CM margin 69.4 / 69.2 deg
+     - met
+   * - ota1_loop
+     - slow_bcs_hot
+     - gain 64.2 dB, margin 69.3 / 78.3 deg, CM margin 60.2 / 59.2 deg
+     - met
+   * - ota1_loop
+     - fast_wcs_cold
+     - gain 72.5 dB, margin 83.2 / 91.7 deg, CM margin 75.2 / 75.1 deg
+     - met
+   * - ota1_loop
+     - fast_wcs_hot
+     - gain 64.2 dB, margin 76.7 / 86.3 deg, CM margin 70.6 / 70.5 deg
+     - met
+   * - ota2_loop
+     - ss_cold
+     - margin 81.3 / 97.5 deg (55 min), CM margin 69.9 / 70.6 deg (45 min)
+     - met
+   * - ota2_loop
+     - fast_hot_low
+     - margin 66.5 / 88.4 deg, CM margin 53.8 / 55.1 deg
+     - met
+   * - ota2_loop
+     - slow_bcs_cold
+     - margin 73.9 / 91.7 deg, CM margin 61.7 / 62.6 deg
+     - met
+   * - ota2_loop
+     - slow_bcs_hot
+     - margin 69.6 / 88.2 deg, CM margin 16.4 / 36.9 deg (CM crossover 2.4 / 4.2 MHz)
+     - **missed** (ota2_cm_phase_margin)
+   * - ota2_loop
+     - fast_wcs_cold
+     - margin 79.3 / 98.6 deg, CM margin 69.0 / 69.7 deg
+     - met
+   * - ota2_loop
+     - fast_wcs_hot
+     - margin 73.0 / 94.6 deg, CM margin 64.2 / 65.0 deg
+     - met
+   * - comparator
+     - ss_cold
+     - delay 0.986 ns (2 max), 0 decision errors (0 max); 0.942 ns at 0.65 V
+     - met
+   * - comparator
+     - fast_hot_low
+     - delay 0.409 ns, 0 errors; 0.407 ns at 0.65 V
+     - met
+   * - comparator
+     - slow_bcs_cold
+     - delay 0.975 ns, 0 errors; 0.929 ns at 0.65 V
+     - met
+   * - comparator
+     - slow_bcs_hot
+     - delay 0.715 ns, 0 errors; 0.708 ns at 0.65 V
+     - met
+   * - comparator
+     - fast_wcs_cold
+     - delay 0.466 ns, 0 errors; 0.460 ns at 0.65 V
+     - met
+   * - comparator
+     - fast_wcs_hot
+     - delay 0.416 ns, 0 errors; 0.415 ns at 0.65 V
+     - met
+   * - startup
+     - ss_cold
+     - current 6.71 uA (4 min), settling 0 us (20 max)
+     - met
+   * - startup
+     - fast_hot_low
+     - current 17.0 uA, settling 0 us
+     - met
+   * - startup
+     - slow_bcs_cold
+     - current 8.67 uA, settling 0 us
+     - met
+   * - startup
+     - slow_bcs_hot
+     - current 16.5 uA, settling 0 us
+     - met
+   * - startup
+     - fast_wcs_cold
+     - current 6.68 uA, settling 0 us
+     - met
+   * - startup
+     - fast_wcs_hot
+     - current 13.2 uA, settling 0 us
+     - met
+   * - loop_fast
+     - ss_cold
+     - error 0.208 % FS (1 max), ELD step 0.684 (0.6 to 1.4), reset y1 / y2 22.4 / 45.1 mV
+       (100 / 115 max), reset CM1 / CM2 21.4 / 39.9 mV (50 max), supply 0.455 mA
+     - met
+   * - loop_fast
+     - fast_hot_low
+     - error 0.000 % FS, ELD step 0.767, reset y1 / y2 3.5 / 0.4 mV, CM1 / CM2 19.5 / 32.2 mV,
+       supply 1.133 mA
+     - met
+   * - loop_fast
+     - slow_bcs_cold
+     - error 0.244 % FS, ELD step 0.711, reset y1 / y2 31.4 / 80.4 mV, CM1 / CM2 21.1 / 37.9 mV,
+       supply 0.582 mA
+     - met
+   * - loop_fast
+     - slow_bcs_hot
+     - error 0.165 % FS, ELD step 0.755, reset y1 / y2 10.9 / 1.2 mV, CM1 / CM2 17.1 / 7.7 mV,
+       supply 1.072 mA
+     - met
+   * - loop_fast
+     - fast_wcs_cold
+     - error 0.037 % FS, ELD step 0.789, reset y1 / y2 7.5 / 2.8 mV, CM1 / CM2 22.0 / 27.9 mV,
+       supply 0.464 mA
+     - met
+   * - loop_fast
+     - fast_wcs_hot
+     - error 0.012 % FS, ELD step 0.802, reset y1 / y2 3.1 / 0.6 mV, CM1 / CM2 19.3 / 35.8 mV,
+       supply 0.885 mA
+     - met
+
+Failures
+--------
+
+Two blocks failed at the crossings in their first form and were mended. Each case is a row of
+signoff/godelta.toml, at the locked corner that comes nearest, and its cause and fix are in
+doc/failures.rst.
+
+- The bias settled 58.4 us after a 1 ms ramp at slow_bcs_hot (11.6 us after 200 us), against
+  20 us. The row is bias_startup_time_hot.
+- The comparator made 18 decision errors in 6 decisions at ff, wcs, 1.08 V and 125 C. The row is
+  comparator_decisions_hot.
+
+One failure stands. At slow_bcs_hot, OTA 2's common-mode loop has 16.4 degrees of margin in the
+slow range and 36.9 degrees in the fast range, against 45, and its common-mode crossover falls to
+2.4 MHz. With the first bias, whose current there was 17.7 uA rather than 16.5 uA, the same bench
+read -23.4 and 24.9 degrees, so the bias change did not cause it. The circuit of integrator 2 is
+not changed here, and the case has no row in signoff/godelta.toml yet. loop_fast at the same
+crossing and +0.5 FS converts within 0.17 % FS and leaves reset with its common mode 7.7 mV from
+VCM2, so the loop does not show it at that input.
+
+Note that the startup runs at these corners also carry the run of bias_startup_time_hot, whose
+temperature of 125 C replaces the crossing's. Those extra runs are not in the table.
