@@ -59,8 +59,11 @@ of the first 8 us of loop_fast at tt and +0.5 FS, against 161 s for the deck as 
 - Holding the clock low until the supply ramp has ended saved 25% (121 s). It is not in the
   benches, for the reason given under the timestep stops below.
 
-What is left is the per-iteration cost of ctrl's standard cells, which is listed in
-signoff/pending.
+What was left was the per-iteration cost of ctrl's standard cells. Fix: ctrl keeps only the output
+register and the reset synchroniser (three flip-flops, 490 transistors in the loop), RANGE and TRIM
+drive the bank decoders straight from their pins, and the loop decks use the sparse solver. Whole
+runs (signoff sim, +0.5 FS, one thread each) then took 226 CPU s for loop_fast at tt, 209 s at
+ss_cold, 234 s at ff_hot, 236 s for loop_slow at tt and 265 s for loop_range at tt.
 
 OTA 1 gain at ff_hot
 --------------------
@@ -223,8 +226,131 @@ C, with VDD at 1.2 V) took 81583 Newton iterations for 2702 time points, 30 a po
 3.9. Over the first 0.5 us, ff models at 27 C and tt models at 125 C both needed about 3.4, so the
 stall needs both. Each block alone at ff_hot converges in 2.6 to 3.6 iterations, except ctrl while
 the clock runs during the supply ramp (27). Holding the clock until the ramp had ended did not cure
+the whole loop at 1.32 V (24 a point over 8 us), and neither did an absolute tolerance of 1e-9.
+Fix: the sparse solver in place of KLU, which needed 3.0 to 3.7 iterations a time point over the
+same 0.5 us, with the reduced ctrl. The whole ff_hot run at +0.5 FS then finished in 234 CPU s
+(0.073 % FS). A likely cause, read in the solver's source and not proven, is that KLU keeps the
+pivot order of its first factorisation, which is singular at a start from 0 V.
+
 the whole loop at 1.32 V (24 a point over 8 us), and neither did an absolute tolerance of 1e-9. The
 cause is not found, and the runs are listed in signoff/pending.
+
+Integrator 1 gain at ff_hot with its whole virtual-ground network
+-----------------------------------------------------------------
+
+integrator1_ac loads each virtual ground with both DAC resistors as well as R_in and the T
+network, which puts vg at 0.323 V where ota1_loop has 0.36 V. OTA 1 then gave 59.7 dB at ff_hot,
+in the schematic and the extracted block alike. The first-stage loads sat at 0.27 V, close to
+their saturation edge, with 13 to 15 uS each. Two attempts were dropped:
+
+- A 3 um output NMOS (36 um wide) gave 60.2 dB, but its gate capacitance at d1 cost 14 degrees of
+  phase margin at ff_hot.
+- A 160 um by 3 um input pair gave 61.1 dB, but the margin fell to 35 degrees.
+
+Fix: both load halves and their diodes (XMNN, XMD1, XMD2) are 16 um wide at 4 um, which keeps
+them saturated. The extracted block then gives 61.8 dB at ff_hot, and ota1_loop 59.8 degrees.
+
+Phase margin lost to the first drawn integrator 1
+-------------------------------------------------
+
+The first layout interleaved the columns of the two C1 banks and ran tracks and spines at 0.45 um
+pitch. Extracted, the bottom plates of the two sides coupled by 359 fF and each d1 node carried
+310 to 440 fF, and ota1_loop at ff_hot read 38.5 degrees. Fix: each side of the bank is one half
+of the array, tracks are at 0.9 um and spines at 1.5 um, and the spines sit left of the device
+rows. The coupling between the sides fell to the one boundary and d1 to 160 to 190 fF.
+
+Layout rules met while drawing
+------------------------------
+
+- NBL.a: the kit's deck grows nBuLay inside every NWell wider than 3 um, and an ntap1 near the
+  well edge left a sliver. The PMOS row's NWell now reaches 2 um past every tap.
+- M2.b: a gate pin 0.45 um from the drain stub left 0.205 um of Metal2 beside the via pad. The
+  gate pin is 0.5 um from the last stripe.
+- LU.a: a 128 um output PMOS drawn as one PCell was 38 um wide, more than 20 um from a well tap
+  at its middle. It is drawn as two pieces with a tap between them.
+
+Operating point of integrator1_ac at ss_cold
+--------------------------------------------
+
+On the extracted block at ss_cold, gmin and source stepping both failed and ngspice fell back to
+a transient operating point, while the schematic converged. With an ideal 10 uA bias it
+converged, and with the 6.4 uA that the bias cell gives at ss_cold it did not. The failure is
+numerical: removing one 0.04 fF wire capacitor from the netlist let it converge, and a larger gmin
+or a 1e9 Ohm shunt on the resistor bodies did not. A guess at a few nodes with a 1e10 Ohm shunt
+at every node worked once and failed again after the capacitors were moved.
+
+Fix: the bench guesses every bias and OTA node at its ss_cold solution, and sets a 1e10 Ohm shunt
+at every node (rshunt, 0.01 dB of gain), a pivot ratio of 1e-2 and 500 DC iterations. It then
+converged directly at all three corners, and in 12 trials at ss_cold with 20 wire capacitors
+dropped at random. ota1_loop at ss_cold also falls back to a transient operating point in all
+six of its runs, on the schematic before the layout too, and that is not mended.
+
+Direct-path step short in the fast range
+----------------------------------------
+
+loop_fast read the ELD step at 0.78 of nominal at tt and 0.68 at ss_cold, against 0.943 in the
+slow range. The tt waveform showed y2 moving about 40 mV the wrong way at each DAC edge and
+settling over 20 to 30 ns. The wrong-way move is the Cc charge shared across C2 before OTA 2
+responds, and it is not the fault. We separated the causes with a hand bench of integrator 2,
+dac_eld, dac_nrz and the comparator, fed from a kit register (sg13g2_dfrbp_1) with a fixed bit
+pattern and y1 held at zero, and with the same fit as the loop's measurement:
+
+- With the resistor DAC off, the Cc step alone read 0.98 at 36.6 ns. With the Cc drive held still,
+  the resistor DAC alone read -0.17, and both together read 0.81. The step itself was complete. The
+  loss came from the resistor DAC, whose ramp reaches y2 late by OTA 2's settling time. A lag of d
+  reads as a direct path short by a2 d / Ts, which is 2.6% of nominal for each nanosecond in the
+  fast range and a quarter of that in the slow range.
+- OTA 2 was slow in the fast range because vg2 carried the disabled Cc slices (0.70 pF, their plates
+  held at VSS) and the gate of an 80 um by 1 um input pair (0.52 pF). Feedback factor was about 0.5.
+- At ss_cold the Cc drivers' PMOS pair ran in weak inversion from 0.6 V and charged a plate at about
+  2.4 uA, so the plate reached 95% of VREF 41 ns after the clock edge, and the Cc step alone read
+  0.90.
+- An ideal current DAC in place of dac_nrz read -0.121 against -0.123, so the switch drivers'
+  feedthrough is not a cause.
+
+Fix: every switched Cc slice now has a series switch at vg2, and a disabled slice has both plates
+at VSS. OTA 2's input pair is 40 um by 0.5 um. The driver PMOS pairs are sized at about 0.07 um per
+fF of slice, behind one buffer per bank, and reach 95% of VREF 9 ns after the edge at ss_cold. The
+loop then read 0.826 (tt), 0.832 (ss_cold) and 0.824 (ff_hot) in the fast range, and 0.937 in the
+slow range at tt.
+
+What remains is OTA 2's own lag of about 3 ns, the register's clock-to-output delay, and the
+measurement itself. The fit takes y2 before the edge at 0.9 ns (a fortieth of its window) ahead
+of the rising clock, and the resistor DAC's drift at the old bit over that interval counts against
+the step. Refitting the same loop waveforms with that sample at the edge gives 0.849 at tt and
+0.851 at ss_cold, so the measurement reads about 0.024 low in both ranges.
+
+Integrator 2 common mode below VCM2
+-----------------------------------
+
+In ota2_loop at tt, integrator 2's outputs sat 36 mV below VCM2 (34 mV at ss_cold, 44 mV at ff_hot),
+and loop_fast printed reset_cm2 = 40.6 mV at tt and 52.5 mV at ff_hot against the 50 mV limit. The
+same offset held while the loop ran. The fixed part of each first-stage load delivered 28.4 uA
+instead of 30 uA, because it sits at 0.18 V against its diode's 0.37 V, and the CM-controlled
+quarter lost 7% in the same way. The CM amplifier's pair then ran 3 uA out of balance. Fix: the
+fixed loads are 26 um wide against their 24 um diode. The output common mode is now within 6.4 mV of
+VCM2 at the three corners, and reset_cm2 read 5.6 mV (tt), 10.5 mV (ss_cold) and 4.0 mV (ff_hot).
+
+Integrator 2 latched at VDD under reset at power-up
+---------------------------------------------------
+
+In loop_slow at ss_cold, integrator 2's outputs rose to 1.0 V on the 1.08 V supply within 0.2 us of
+the end of the supply ramp and stayed there, with reset held, until about 2.1 us. A hand rerun of
+the first 3.6 us with OTA 2's inner nodes saved showed vg2 at 0.57 to 0.60 V, the tail node at 1.047
+V and d1 at 0.09 V. When the output common mode rises, C2 lifts vg2, the PMOS pair loses the little
+headroom its tail has at ss_cold, the fixed loads pull d1 down and the outputs rise further. The CM
+amplifier controls only a quarter of the load and cannot pull out of it. vg2 then recovers only
+through R2 and the C2 slice switches, which are weak with vg2 that high. After the escape the
+outputs were still 100 to 120 mV apart. With the faster OTA 2 above, the escape came at 2.7 us, 0.4
+us before the bench releases reset. The fast-range runs at ss_cold did not latch.
+
+Fix: under reset each R2 is bypassed by a 1 um switch, which holds vg2 at integrator 1's output
+common mode (about 0.38 V), and a switch across d1a and d1b takes away OTA 2's differential gain.
+The same hand rerun then held the outputs at 0.594 and 0.593 V from 1.2 us until release. In the
+loop runs at +0.5 FS, reset_y2 was 0.01 to 0.76 mV in the fast range at tt, ss_cold and ff_hot and
+0.16 to 6.8 mV in the slow range at tt and ff_hot, and reset_cm2 stayed within 5.7 mV. The slow
+range at ss_cold stopped in the solver at 33 us, long after release, with 0.42 mV and 6.6 mV at
+release in the waveform it wrote.
 
 Bias left compliance at 125 C
 -----------------------------
