@@ -247,3 +247,21 @@ VCM2, so the loop does not show it at that input.
 
 Note that the startup runs at these corners also carry the run of bias_startup_time_hot, whose
 temperature of 125 C replaces the crossing's. Those extra runs are not in the table.
+
+Rerun after main's integrator changes
+-------------------------------------
+
+After the runs above, main brought the drawn and extracted integrator 1 and new integrator 2
+reset and common-mode circuits. We merged it (commit c73e444) and ran ``make crossings-blocks``
+again. loop_fast was not run again at the crossings. OTA 1 and OTA 2 give the same verdicts as
+above at five crossings, with two misses at slow_bcs_hot:
+
+- OTA 1 (extracted) common-mode margin 41.4 / 41.0 deg against 45, gain 66.1 dB and margin
+  62.6 / 71.2 deg. OTA 1 met every row at the five other crossings (lowest common-mode margin
+  49.1 / 48.8 deg at fast_hot_low).
+- OTA 2 common-mode margin -64.2 / -53.6 deg against 45, with the common-mode crossover at
+  7.9 / 7.4 MHz. OTA 2 met every row at the five other crossings (lowest common-mode margin
+  47.2 / 45.8 deg at fast_hot_low).
+
+Neither integrator circuit is changed here. The comparator and startup runs gave the figures of
+the table above at every crossing.
