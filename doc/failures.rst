@@ -357,3 +357,35 @@ loop runs at +0.5 FS, reset_y2 was 0.01 to 0.76 mV in the fast range at tt, ss_c
 0.16 to 6.8 mV in the slow range at tt and ff_hot, and reset_cm2 stayed within 5.7 mV. The slow
 range at ss_cold stopped in the solver at 33 us, long after release, with 0.42 mV and 6.6 mV at
 release in the waveform it wrote.
+
+Bias left compliance at 125 C
+-----------------------------
+
+At slow MOS with bcs resistors, 1.08 V and 125 C, a crossing of the specification's ranges that no
+locked corner reaches, the reference settled 58.4 us after a 1 ms supply ramp and 11.6 us after the
+startup bench's 200 us ramp, against 20 us. The current there was 17.7 uA, and the OTA's diode load
+left ibias1 at 0.36 V at full supply and at 0.28 V with VDD still 8% short. The output cascodes had
+their gates at casc (0.735 V) and kept 0.06 V across them, so the output current moved 0.7% for
+each 1% of supply over the top 10% of the ramp. Lowering only the output cascodes' gate did not
+help, because XMO1 then saw less Vds than XMN1, and moving XMC1 with them raised the core current
+by up to 55% at tt, with XMN1 close to triode.
+
+Fix: XMN1, XMN2 and the output devices are four times wider and run near weak inversion, the
+cascodes are four times wider, and XMC1 and the output cascodes take their gates from cd, at the
+foot of the cascode resistor (XRC 33k, XMND 2.5 um). XRS is 24.07 um for 10 uA at tt. At the
+crossing the current is 16.5 uA and is within 2% before VDD reaches 90% on ramps of 200 us, 1 ms
+and 2 ms. The row bias_startup_time_hot holds the nearest case that the locked corners reach (slow
+MOS, 1.08 V, 125 C, wcs resistors, 2 ms ramp), where the first bias read 35.1 us.
+
+Comparator flipped at every decision at ff, 125 C and 1.08 V
+------------------------------------------------------------
+
+At ff MOS with wcs passives, 1.08 V and 125 C, a crossing of the ranges, the comparator bench
+counted 18 decision errors in 6 decisions: q toggled at every decision, against the 1 mV overdrive.
+The locked ff_hot corner at 1.08 V did the same with the input common mode at 0.65 V. Each
+StrongARM output drove one input of the NAND SR latch directly, and the PMOS of that NAND presents
+a gate capacitance that depends on the stored bit. At ff and 125 C the pair's gain before the latch
+regenerates is low, so the difference decided for the other bit. Fix: an inverter after each
+StrongARM output, which loads set_n and reset_n the same whatever the stored bit, and an SR latch of
+two NOR2 gates on the now active-high signals. The delay at ss_cold rose from 0.889 to 0.986 ns.
+The row comparator_decisions_hot holds ff_hot at 1.08 V and 0.65 V.
