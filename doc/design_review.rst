@@ -73,7 +73,9 @@ signoff/pending.
    * - R4
      - A Cc driver to VREF through an NMOS is 600 kOhm at ss_cold.
      - Minor
-     - Each Cc slice is driven by a NOR gate on VREF, whose PMOS pair reaches VREF.
+     - Each Cc slice is driven by a NOR gate on VREF, whose PMOS pair reaches VREF. The PMOS are
+       sized at about 0.07 um per fF of slice, so a plate is within 5% of VREF 9 ns after the
+       edge at ss_cold (a time constant of about 3 ns against Ts/10 of 8 ns in the fast range).
      - The ELD step row (eld_step) in loop_fast at every corner.
    * - L2
      - The wrong clock for the range limit-cycles, and no DC row sees a dead range switch.
@@ -90,8 +92,10 @@ signoff/pending.
    * - L4
      - A reset switch across C2 pulls vg2 to 0.6 V and starves OTA 2's input pair at ss_cold.
      - Minor
-     - Reset shorts outp to outn and vgp to vgn.
-     - Reset release in every loop_fast run, ss_cold included.
+     - Reset shorts outp to outn and vgp to vgn. In integrator 2 it also bypasses R2, which holds
+       vg2 at integrator 1's output common mode (about 0.38 V), and shorts OTA 2's first-stage
+       outputs, because OTA 2 otherwise latched near VDD during reset at power-up.
+     - reset_y2 and reset_cm2 in every loop_fast run, ss_cold included.
    * - L5
      - A disabled slice leaves a plate floating, and a shared Cc driver kicks charge through an off
        switch.

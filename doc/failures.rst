@@ -389,3 +389,15 @@ regenerates is low, so the difference decided for the other bit. Fix: an inverte
 StrongARM output, which loads set_n and reset_n the same whatever the stored bit, and an SR latch of
 two NOR2 gates on the now active-high signals. The delay at ss_cold rose from 0.889 to 0.986 ns.
 The row comparator_decisions_hot holds ff_hot at 1.08 V and 0.65 V.
+
+OTA 2 common mode out of range at ss, bcs, 1.08 V, 125 C
+----------------------------------------------------------
+
+At that crossing ota2_loop reads a common-mode margin of -64.2 degrees (slow range) and -53.6
+degrees (fast range). The operating point shows the cause: the outputs sit at 0.724 V against
+VCM2 at 0.600 V, and cmc is down at 0.27 V, so the CM-controlled quarter of the first-stage load
+is nearly off and the fixed three quarters alone sink more than the input pair gives. The CM loop
+gain is then 17 dB at low frequency instead of 74 dB at tt, and the loop no longer holds the
+common mode. The fixed loads were widened from 24 to 26 um to centre the common mode at the locked
+corners, which leaves less range at this crossing. Not mended yet: the controlled share of the load
+needs more range, with its loop gain held down to keep the margin. Listed in signoff/pending.

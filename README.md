@@ -82,8 +82,9 @@ signoff/pending with their reasons.
 The project needs `signoff`, the project's tested sign-off command, on PATH. Only its last line
 SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Yosys with read_slang,
-Icarus Verilog, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages (numpy, pytest) are
-installed by make into build/venv from requirements.txt.
+Icarus Verilog, KLayout (which draws integrator 1 from the kit's PCells), Magic and Netgen (which
+signoff uses to extract and compare the layout), and the IHP SG13G2 PDK under `$PDK_ROOT`. Python
+packages (numpy, pytest) are installed by make into build/venv from requirements.txt.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -92,22 +93,36 @@ make demo     # the modulator at typical, fast range, +0.5 of full scale: prints
 make test     # the unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`bash .ci/run` installs what the machine lacks and runs `make test`.
+`bash .ci/run` installs what the machine lacks and runs `make test`. `make layout` draws
+build/layout/integrator1.gds, `make layout-image` redraws doc/integrator1_layout.png, and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+(doc/crossings.rst), outside CI.
 
 ## CPU time
 
-A whole-loop run is the longest simulation. A loop_fast run is 352 clocks at 12.288 MHz from a
-supply ramp, and a hand rerun of its first 8 us at tt took 161 s on one thread, which puts a whole
-run at about 10 CPU minutes. Whole runs at tt and ss_cold, and of loop_slow at tt, took about 12
-CPU minutes each when they were first timed. The three
-ff_hot runs end with no result, their logs stopping at the start of the transient, which fits
-signoff's 30-minute run limit. Hand runs at ff_hot need about 24 Newton iterations a time point
-against 3.9 at tt (doc/failures.rst). The plan allowed
-about 5 minutes a run, because CI runs 28 of them. About two thirds of the time goes into the 632
-transistors of ctrl's standard cells. The miss is listed in signoff/pending.
+A whole-loop run is the longest simulation: loop_fast is 352 clocks at 12.288 MHz from a supply
+ramp, loop_slow the same number at 3.072 MHz, and the step is capped at a sixteenth of the
+period in both. The table gives the user CPU time of single runs at +0.5 FS, each on one thread
+from `signoff sim` while other runs shared the machine (load 3 to 5 on 8 cores). Loaded this way
+a run took about 40% longer than on a quiet machine, so the figures are upper bounds.
 
-The whole of .ci/run on a clean clone took 2948 s on 8 cores, of which signoff's spec check took
-2936 s. One further loop run shared the machine for most of that time.
+| Run | Schematic, reduced ctrl (6dab2f0) | Extracted integrator 1, repaired integrator 2 (6e3cc3b) | The same with a truncation-error factor of 14 (6af2f7c) |
+|---|---|---|---|
+| loop_fast, tt | 226 s | 622 s | 427 s |
+| loop_fast, ss_cold | 209 s | | 462 s |
+| loop_fast, ff_hot | 234 s | 690 s (scratch merge of the same circuits) | |
+| loop_slow, tt | 236 s | | |
+| loop_range, tt | 265 s | | |
+
+The plan allows about 4 CPU minutes a run and at most 5, and a sign-off holds 29 loop runs (9
+fast-range DC points, 16 mismatch samples, 3 slow-range points and the range change). The
+reduced ctrl met that on the schematic. The circuit repairs of the integrators, the bias and the
+comparator, and the extracted integrator 1 (196 MOS instances where its schematic has 115, 71 rppd
+bars, 420 unit capacitors and 2206 wire capacitors) brought a run to 430 to 460 s, so the 29 runs
+need about 3.5 CPU hours. That fits CI on 8 cores but not within 120 minutes on 2, and the miss is
+listed in signoff/pending. A hand run of the first 6 us showed where the time goes: 89 s with the
+extracted block against 67 s with its schematic, 3.9 Newton iterations a time point, 80 time
+points a clock, and 80% of the time in loading the devices.
 
 ## Files
 
@@ -116,7 +131,9 @@ The whole of .ci/run on a clean clone took 2948 s on 8 cores, of which signoff's
 | circuits/ | one SPICE subcircuit a block, and modulator.spice, which connects them |
 | rtl/ | ctrl in SystemVerilog, mapped by Yosys onto the kit's standard cells |
 | benches/ | ngspice testbenches, one a bench of signoff/godelta.toml |
-| scripts/ | synthesis, netlist conversion and the measurements that the benches call |
+| scripts/ | synthesis, netlist conversion, the layout script of integrator 1 and its picture, and the measurements that the benches call |
 | tests/ | unit tests of the measurements and the netlist converter; inputs in tests/cases/ |
-| signoff/ | the configuration, its locked limits and the pending list |
-| doc/ | design review, design failures |
+| signoff/ | the configurations (godelta of kind models, integrator1 of kind analog), their locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs, which `make crossings` runs outside CI |
+| tests/faults/ | the planted faults, patches that signoff applies to a copy |
+| doc/ | design review, design failures, crossing runs, the layout picture |
