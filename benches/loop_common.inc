@@ -31,8 +31,7 @@ Rrange range_src range 50
 XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
 
 * SOLVER
-* The sparse solver, not KLU: KLU needed 21 Newton iterations a time point at ff_hot and stopped
-* with a timestep too small during reset at ss_cold, where the sparse solver ran through. A
-* truncation-error factor of 14 instead of 7 takes a third of the CPU time and left the tt mean
-* and the direct-path step where they were (0.5000 and 0.826 at +0.5 FS).
+* The sparse solver runs through the ff_hot and ss_cold runs that stalled with the other solver
+* (doc/failures.rst). A truncation-error factor of 14 instead of 7 takes a third of the CPU time
+* and left the tt mean and the direct-path step where they were (0.5000 and 0.826 at +0.5 FS).
 .option sparse reltol=1e-3 trtol=14
