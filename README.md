@@ -49,33 +49,44 @@ this synchroniser.
 
 ## Results
 
-Every figure is from the schematic (transistors, with junction areas and estimated wire loads),
-simulated in ngspice. Rows marked "signoff run" come from `signoff run signoff/godelta.toml`
-(`make test`), run by .ci/run on a clean clone of commit 24f0f72 with an empty HOME, whose
-benches and circuits are the ones here; the others from
-`signoff sim signoff/godelta.toml BENCH --corner C` as named. No figure is from the model or an
-extracted layout yet.
+The figures come from `signoff run signoff/godelta.toml` and `signoff run signoff/integrator1.toml`
+(`make test`), run by .ci/run on a clean clone of commit 6af2f7c with an empty HOME. The circuits
+and benches here are the same. Integrator 1 is simulated from its extracted layout (capacitance
+only) in every run, and every other block from its schematic with junction areas and estimated
+wire loads. No figure comes from the model yet. The godelta run ends SIGNOFF FAIL only because
+loop_fast at ss_cold and -0.5 FS stops in the solver, which signoff/pending now lists, and the
+integrator1 run ends SIGNOFF PASS.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| dc_fast_tt | ≤ 1 % FS | 0.049 / 0.024 / 0.000 % FS at -0.5 / 0 / +0.5 FS | tt | loop_fast, signoff run |
-| dc_fast | ≤ 1 % FS | 0.122 / 0.085 % FS at -0.5 / 0 FS; +0.5 FS stops in the solver; the ff_hot runs end with no result | ss_cold, ff_hot | loop_fast, signoff run |
-| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.024 % FS at -0.5 / 0 FS; +0.5 FS stops in the solver | tt | loop_slow, signoff run |
-| supply_current | ≤ 1.8 mA | 0.680 mA | tt | loop_fast, signoff run |
-| offset_sigma (stretch) | ≤ 2 mV | 1.08 mV, the standard deviation of the offsets printed by the 13 of 16 mismatch samples that finished (3 stop in the solver) | tt | loop_fast, signoff run |
-| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.78 (fast, tt), 0.68 (fast, ss_cold), 0.943 (slow, tt) | as named | loop_fast, loop_slow, signoff run |
-| ota1_gain | ≥ 60 dB | 62.2 / 70.4 / 73.5 dB | ff_hot / tt / ss_cold | ota1_loop, signoff run |
-| ota1_phase_margin, slow and fast range | ≥ 55° | 64.9, 77.0 / 76.9, 85.8 / 85.5, 91.6° | ff_hot / tt / ss_cold | ota1_loop, signoff sim |
-| ota1_cm_phase_margin | ≥ 45° | 64.8 / 71.0 / 75.1° (lower range) | ff_hot / tt / ss_cold | ota1_loop, signoff sim |
-| ota2_phase_margin | ≥ 55° | 64.2 / 74.3 / 81.4° (lower range) | ff_hot / tt / ss_cold | ota2_loop, signoff sim |
-| ota2_cm_phase_margin | ≥ 45° | 58.6 / 64.7 / 70.0° (lower range) | ff_hot / tt / ss_cold | ota2_loop, signoff sim |
-| comparator_delay | ≤ 2 ns | 0.889 ns | ss_cold | comparator, signoff sim |
-| bias_startup_current | ≥ 4 uA | 6.41 / 9.98 / 18.2 uA | ss_cold / tt / ff_hot | startup, signoff sim |
-| bias_startup_time | ≤ 20 us | 0 us at every corner (inside 2% before VDD reaches 90%) | all three | startup, signoff sim |
+| Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
+|---|---|---|---|
+| dc_fast_tt | ≤ 1 % FS | 0.037 / 0.037 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
+| dc_fast | ≤ 1 % FS | worst 0.232 % FS (ss_cold, +0.5 FS); ss_cold -0.5 FS stops at 17.2 us | loop_fast |
+| dc_slow_tt | ≤ 1 % FS | 0.012 / 0.012 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
+| range_change | ≤ 1 % FS | 0.024 % FS (tt, +0.5 FS) | loop_range |
+| supply_current | ≤ 1.8 mA | 0.677 mA (tt) | loop_fast |
+| offset_sigma (stretch) | ≤ 2 mV | 0.98 mV over the 14 of 16 samples that finished (samples 2 and 11 stop) | loop_fast |
+| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.825 / 0.835 / 0.820 | loop_fast |
+| eld_step_slow | 0.6 to 1.4 | 0.937 (tt) | loop_slow |
+| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 19.1 mV and 0.42 mV (ss_cold) | loop_fast |
+| reset_cm1, reset_cm2 | ≤ 50 mV | worst 19.8 mV (ss_cold) and 8.3 mV (ff_hot) | loop_fast |
+| reset rows, slow range | as above | worst 5.5, 0.12, 17.7 and 4.9 mV (tt) | loop_slow |
+| ota1_gain (extracted) | ≥ 60 dB | 71.8 / 74.0 / 65.5 dB | ota1_loop |
+| integrator1_gain (extracted, block alone) | ≥ 60 dB | 68.9 / 71.0 / 62.4 dB | integrator1_ac |
+| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 70.3, 78.6 / 78.1, 85.1 / 60.1, 69.8° | ota1_loop |
+| ota1_cm_phase_margin (extracted) | ≥ 45° | 59.6 / 65.2 / 51.0° (lower range) | ota1_loop |
+| ota2_phase_margin | ≥ 55° | 83.0 / 92.5 / 72.3° (lower range) | ota2_loop |
+| ota2_cm_phase_margin | ≥ 45° | 61.7 / 66.3 / 54.8° (lower range) | ota2_loop |
+| comparator_delay | ≤ 2 ns | 0.986 ns (ss_cold) | comparator |
+| comparator_decisions_hot | 0 errors | 0 (ff_hot at 1.08 V, 0.65 V common mode) | comparator |
+| bias_startup_current | ≥ 4 uA | 10.0 / 6.71 / 17.2 uA | startup |
+| bias_startup_time | ≤ 20 us | 0 us at every corner (inside 2% before VDD reaches 90%) | startup |
+| bias_startup_time_hot | ≤ 20 us | 0 us (ss_cold at 125 C, 2 ms ramp) | startup |
+| integrator1_area | reported | 179,347 um² | layout |
+| integrator1 drc, lvs | 0 errors, match | 0 errors, match | signoff |
 
-The whole sign-off (`make test`) runs every row at every corner it names, and its report in
-build/signoff/godelta/ is the record. Rows that are not built or not met stand in
-signoff/pending with their reasons.
+The rows of the model (sndr_slow, sndr_fast, model_agreement) and of the logic's bench and flow
+are not built yet. Rows that are not built or not met stand in signoff/pending with their
+reasons, and doc/crossings.rst holds the crossing runs.
 
 ## Running it
 
