@@ -265,3 +265,33 @@ above at five crossings, with two misses at slow_bcs_hot:
 
 Neither integrator circuit is changed here. The comparator and startup runs gave the figures of
 the table above at every crossing.
+
+Loop crossings on the extracted integrator 1
+--------------------------------------------
+
+``make crossings-loop CROSSING_JOBS=1`` was run again on commit 6af2f7c (extracted integrator 1,
+repaired integrator 2, truncation-error factor 14) and stopped by hand after four of its six
+crossings, to leave the machine to the sign-off run. Figures at +0.5 FS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 62 22
+
+   * - Crossing
+     - Figures
+     - Verdict
+   * - ss_cold
+     - error 0.232 % FS, ELD step 0.836, reset y1 / y2 19.1 / 0.42 mV, CM1 / CM2 18.9 / 4.3 mV
+     - met
+   * - fast_hot_low
+     - error 0.037 % FS, ELD step 0.815, reset y1 / y2 4.8 / 0.34 mV, CM1 / CM2 5.5 / 30.7 mV
+     - met
+   * - slow_bcs_cold
+     - stopped at 8.99 us with a timestep too small at node vref
+     - no figure
+   * - slow_bcs_hot
+     - error 0.189 % FS, ELD step 0.804, reset y1 / y2 12.0 / 0.02 mV, CM1 / CM2 3.5 / 111.3 mV
+     - **missed** (reset_cm2)
+
+The reset_cm2 miss at slow_bcs_hot is OTA 2's common mode out of range, the same fault as its
+common-mode margin above (doc/failures.rst). fast_wcs_cold and fast_wcs_hot were not run again.
