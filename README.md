@@ -55,7 +55,9 @@ and benches here are the same. Integrator 1 is simulated from its extracted layo
 only) in every run, and every other block from its schematic with junction areas and estimated
 wire loads. No figure comes from the model yet. The godelta run ends SIGNOFF FAIL only because
 loop_fast at ss_cold and -0.5 FS stops in the solver, which signoff/pending now lists, and the
-integrator1 run ends SIGNOFF PASS.
+integrator1 run ends SIGNOFF PASS. A second .ci/run on a clean clone of 6eaf8b2, which differs only
+in signoff/pending, exited 0 with SIGNOFF OPEN for godelta and SIGNOFF PASS for integrator1, in
+2305 s on 8 cores (2264 s in godelta's spec check), with nothing else running.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
 |---|---|---|---|
