@@ -59,7 +59,7 @@ test: unit signoff
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, run by hand and
-# recorded in doc/crossings.rst. A loop_fast run takes about 5 CPU minutes.
+# recorded in doc/crossings.rst. A loop_fast run takes about 7 CPU minutes with the extracted integrator 1.
 CROSSINGS := crossings/godelta_crossings.toml
 CROSSING_CORNERS := ss_cold fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot
 CROSSING_JOBS ?= 2
