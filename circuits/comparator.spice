@@ -44,15 +44,7 @@ XMrstp1 rstmid rst vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.76p ad=0.76p p
 XMrstp2 q qb rstmid vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.76p ad=0.76p ps=5.16u pd=5.16u    ; matched to XMsetp2
 
 * WIRE LOADS
-* Each regenerating node carries its wire. With 1 fF on the latch outputs alone, the latch
-* regenerated in a few picoseconds, and one loop run in ten stopped in the solver while it did.
-Xwireset set_n vss cparasitic c=3f         ; across the cross-coupled pair to both precharge drains
-Xwirereset reset_n vss cparasitic c=3f
-Xwireclk clkb vss cparasitic c=3f          ; to the tail and four precharge gates
-Xwirexp xp vss cparasitic c=2f
-Xwirexn xn vss cparasitic c=2f
-Xwireset2 set vss cparasitic c=2f          ; buffer to the NOR latch
-Xwirereset2 rst vss cparasitic c=2f
-Xwireq q vss cparasitic c=2f               ; latch outputs to the register
-Xwireqb qb vss cparasitic c=2f
+Xwireset set_n vss cparasitic c=1f
+Xwirereset reset_n vss cparasitic c=1f
+Xwireclk clkb vss cparasitic c=1f
 .ends comparator

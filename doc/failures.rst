@@ -401,3 +401,38 @@ gain is then 17 dB at low frequency instead of 74 dB at tt, and the loop no long
 common mode. The fixed loads were widened from 24 to 26 um to centre the common mode at the locked
 corners, which leaves less range at this crossing. Not mended yet: the controlled share of the load
 needs more range, with its loop gain held down to keep the margin. Listed in signoff/pending.
+
+Loop runs stopped while the comparator regenerated
+--------------------------------------------------
+
+In the sign-off run of commit 6af2f7c, three of 29 loop runs stopped with a timestep too small
+(loop_fast at ss_cold and -0.5 FS at 17.2 us, mismatch samples 2 and 11 at 21.1 and 3.58 us). Each
+stop fell on a clock edge, and the saved node voltages of the last accepted points (every node, in
+hand reruns of signoff's own decks that stopped at the same instant) showed the StrongARM in the
+middle of its regeneration, with set_n and reset_n near 0.6 V and the NOR latch's inputs rising.
+At the ff_hot stop the synchroniser's flip-flop switched in the same 50 ps. Newton then failed at
+every step down to the smallest, and the node named in the message (clk or vref) is only the one
+that fails last.
+
+What we tried, each time on the stopping decks, since any change to a deck or circuit moves the
+stops to other runs:
+
+- A Newton limit of 40 iterations a time point: the same three stops at the same instants.
+- A 1 TOhm shunt on every node: two of three ran through, sample 2 then stopped at 15.2 us. With
+  a current tolerance of 100 pA as well, sample 2 stopped at 27.4 us. A voltage tolerance of
+  10 uV or a gmin of 1e-10 left the ff_hot stop below where it was.
+- 0.5 ns clock edges: two of three ran through. A clock with tanh-shaped edges and no breakpoints
+  stopped every deck within 8.2 us.
+- 3 fF on the latch outputs and 2 fF on the comparator's other regenerating nodes: the three ran
+  through, but a run of the nine corner runs (signoff sim on commit 2b48522) stopped three of them
+  (ss_cold +0.5, ff_hot 0 and +0.5 FS). The comparator was put back as it was.
+- Gear at the default truncation-error factor of 7: the three ran through at about 40% more
+  Newton iterations, and so did the nine corner runs, but gear at 10 stopped ss_cold +0.5 at 9.5 us.
+- Trapezoidal integration at a factor of 14, with those wire loads, stopped both ss_cold runs of
+  the nine, at 13.9 and 18.9 us.
+
+Fix: trapezoidal integration at the default factor of 7, with the 1 TOhm shunt and the 100 pA
+current tolerance. All nine corner runs finished, and so did gear at the same settings, but
+trapezoidal integration took fewer iterations. At tt the mean and the direct-path step stayed
+where they were (0 against 0.012 % FS and 0.823 against 0.826 at +0.5 FS). The cause of the
+Newton failure itself is not found, so a stop can still come back in another run.
