@@ -434,5 +434,7 @@ stops to other runs:
 Fix: trapezoidal integration at the default factor of 7, with the 1 TOhm shunt and the 100 pA
 current tolerance. All nine corner runs finished, and so did gear at the same settings, but
 trapezoidal integration took fewer iterations. At tt the mean and the direct-path step stayed
-where they were (0 against 0.012 % FS and 0.823 against 0.826 at +0.5 FS). The cause of the
-Newton failure itself is not found, so a stop can still come back in another run.
+where they were (0 against 0.012 % FS and 0.823 against 0.826 at +0.5 FS). In signoff sim runs
+of commit 0378a53, the three slow-range runs and the range change finished too, and 2 of the 16
+mismatch samples stopped (sample 6 at 6.10 us and sample 13 at 16.2 us, node clk). The cause of
+the Newton failure itself is not found, so the stops stay listed in signoff/pending.

@@ -49,29 +49,29 @@ this synchroniser.
 
 ## Results
 
-The figures come from `signoff run signoff/godelta.toml` and `signoff run signoff/integrator1.toml`
-(`make test`), run by .ci/run on a clean clone of commit 6af2f7c with an empty HOME. The circuits
-and benches here are the same. Integrator 1 is simulated from its extracted layout (capacitance
-only) in every run, and every other block from its schematic with junction areas and estimated
-wire loads. No figure comes from the model yet. The godelta run ends SIGNOFF FAIL only because
-loop_fast at ss_cold and -0.5 FS stops in the solver, which signoff/pending now lists, and the
-integrator1 run ends SIGNOFF PASS. A second .ci/run on a clean clone of 6eaf8b2, which differs only
-in signoff/pending, exited 0 with SIGNOFF OPEN for godelta and SIGNOFF PASS for integrator1, in
-2305 s on 8 cores (2264 s in godelta's spec check), with nothing else running.
+The block figures come from `signoff run signoff/godelta.toml` and `signoff run
+signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 6af2f7c with an
+empty HOME, and the circuits of the blocks are the same here. The loop figures (loop_fast,
+loop_slow, loop_range) come from `signoff sim` runs of commit 0378a53 at the rows' corners, inputs
+and mismatch samples, with the solver settings of benches/loop_common.inc. Integrator 1 is
+simulated from its extracted layout (capacitance only) in every run, and every other block from
+its schematic with junction areas and estimated wire loads. No figure comes from the model yet.
+The CI of the last landing (commit 0db8581) passed in 2256 s, and a .ci/run on a clean clone of
+6eaf8b2 took 2305 s on 8 cores (2264 s in godelta's spec check) with nothing else running.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
 |---|---|---|---|
-| dc_fast_tt | ≤ 1 % FS | 0.037 / 0.037 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
-| dc_fast | ≤ 1 % FS | worst 0.232 % FS (ss_cold, +0.5 FS); ss_cold -0.5 FS stops at 17.2 us | loop_fast |
-| dc_slow_tt | ≤ 1 % FS | 0.012 / 0.012 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
-| range_change | ≤ 1 % FS | 0.024 % FS (tt, +0.5 FS) | loop_range |
+| dc_fast_tt | ≤ 1 % FS | 0.049 / 0.024 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
+| dc_fast | ≤ 1 % FS | worst 0.226 % FS (ss_cold, +0.5 FS) | loop_fast |
+| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.000 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
+| range_change | ≤ 1 % FS | 0.012 % FS (tt, +0.5 FS) | loop_range |
 | supply_current | ≤ 1.8 mA | 0.677 mA (tt) | loop_fast |
-| offset_sigma (stretch) | ≤ 2 mV | 0.98 mV over the 14 of 16 samples that finished (samples 2 and 11 stop) | loop_fast |
-| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.825 / 0.835 / 0.820 | loop_fast |
-| eld_step_slow | 0.6 to 1.4 | 0.937 (tt) | loop_slow |
-| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 19.1 mV and 0.42 mV (ss_cold) | loop_fast |
-| reset_cm1, reset_cm2 | ≤ 50 mV | worst 19.8 mV (ss_cold) and 8.3 mV (ff_hot) | loop_fast |
-| reset rows, slow range | as above | worst 5.5, 0.12, 17.7 and 4.9 mV (tt) | loop_slow |
+| offset_sigma (stretch) | ≤ 2 mV | 1.17 mV, the standard deviation of the 14 of 16 samples that finished (samples 6 and 13 stop) | loop_fast |
+| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.823 / 0.833 / 0.816 (lowest of the three inputs) | loop_fast |
+| eld_step_slow | 0.6 to 1.4 | 0.937 (tt, +0.5 FS) | loop_slow |
+| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 21.5 mV (ss_cold, +0.5 FS) and 0.40 mV (tt, 0) | loop_fast |
+| reset_cm1, reset_cm2 | ≤ 50 mV | worst 21.8 mV and 8.0 mV (ss_cold) | loop_fast |
+| reset rows, slow range | as above | worst 3.8, 0.17, 17.6 and 4.7 mV (tt) | loop_slow |
 | ota1_gain (extracted) | ≥ 60 dB | 71.8 / 74.0 / 65.5 dB | ota1_loop |
 | integrator1_gain (extracted, block alone) | ≥ 60 dB | 68.9 / 71.0 / 62.4 dB | integrator1_ac |
 | ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 70.3, 78.6 / 78.1, 85.1 / 60.1, 69.8° | ota1_loop |
@@ -115,27 +115,30 @@ build/layout/integrator1.gds, `make layout-image` redraws doc/integrator1_layout
 
 A whole-loop run is the longest simulation: loop_fast is 352 clocks at 12.288 MHz from a supply
 ramp, loop_slow the same number at 3.072 MHz, and the step is capped at a sixteenth of the
-period in both. The table gives the user CPU time of single runs at +0.5 FS, each on one thread
-from `signoff sim` while other runs shared the machine (load 3 to 5 on 8 cores). Loaded this way
-a run took about 40% longer than on a quiet machine, so the figures are upper bounds.
+period in both. The table gives the user CPU time of single runs at +0.5 FS (-0.5 FS at ss_cold
+in the last column), each on one thread, from `signoff sim` or from hand runs of its decks with
+its start-up file, while other runs shared the machine (load 3 to 5 on 8 cores, 8 to 11 in the
+last column). Loaded this way a run took about 40% longer than on a quiet machine, so the figures
+are upper bounds.
 
-| Run | Schematic, reduced ctrl (6dab2f0) | Extracted integrator 1, repaired integrator 2 (6e3cc3b) | The same with a truncation-error factor of 14 (6af2f7c) |
-|---|---|---|---|
-| loop_fast, tt | 226 s | 622 s | 427 s |
-| loop_fast, ss_cold | 209 s | | 462 s |
-| loop_fast, ff_hot | 234 s | 690 s (scratch merge of the same circuits) | |
-| loop_slow, tt | 236 s | | |
-| loop_range, tt | 265 s | | |
+| Run | Schematic, reduced ctrl (6dab2f0) | Extracted integrator 1, repaired integrator 2 (6e3cc3b) | The same, gear at a truncation-error factor of 14 (6af2f7c) | Trapezoidal at the default factor (0378a53) |
+|---|---|---|---|---|
+| loop_fast, tt | 226 s | 622 s | 427 s | 349 s |
+| loop_fast, ss_cold | 209 s | | 462 s | 451 s |
+| loop_fast, ff_hot | 234 s | 690 s (scratch merge of the same circuits) | | 420 s |
+| loop_slow, tt | 236 s | | | |
+| loop_range, tt | 265 s | | | |
 
 The plan allows about 4 CPU minutes a run and at most 5, and a sign-off holds 29 loop runs (9
 fast-range DC points, 16 mismatch samples, 3 slow-range points and the range change). The
 reduced ctrl met that on the schematic. The circuit repairs of the integrators, the bias and the
 comparator, and the extracted integrator 1 (196 MOS instances where its schematic has 115, 71 rppd
-bars, 420 unit capacitors and 2206 wire capacitors) brought a run to 430 to 460 s, so the 29 runs
-need about 3.5 CPU hours. That fits CI on 8 cores but not within 120 minutes on 2, and the miss is
-listed in signoff/pending. A hand run of the first 6 us showed where the time goes: 89 s with the
-extracted block against 67 s with its schematic, 3.9 Newton iterations a time point, 80 time
-points a clock, and 80% of the time in loading the devices.
+bars, 420 unit capacitors and 2206 wire capacitors) brought a run to 350 to 460 s, so the 29 runs
+need about 3.3 CPU hours. That fits CI on 8 cores but not within 120 minutes on 2, and the miss is
+listed in signoff/pending. Trapezoidal integration at the default factor took 88,600 Newton
+iterations at tt against 93,700 for gear at 14. A profile of a 4 us run (perf) put 55% of the
+time in the PSP model's evaluation and 13% more in its maths library calls, so the time follows
+the number of MOS instances and Newton iterations.
 
 ## Files
 
