@@ -32,9 +32,9 @@ XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
 
 * SOLVER
 * The sparse solver runs through the ff_hot and ss_cold runs that stalled with the other solver.
-* Gear at a truncation-error factor of 14 stopped one loop run in three to ten while the comparator
-* regenerated, and trapezoidal integration at the default factor ran every corner run through
-* (doc/failures.rst). The 1 TOhm shunt gives the nodes behind open bank switches a DC path.
-* Currents below 100 pA are left to converge loosely, because 100 pA for a clock period is 8 uV on
-* a 1 pF capacitor.
+* Gear at a truncation-error factor of 14 stopped one loop run in three to ten on a clock edge,
+* and trapezoidal integration at the default factor ran every corner run through
+* (doc/failures.rst). The 1 TOhm shunt on every node and the 100 pA current tolerance each let
+* stopping runs through under gear at no measurable cost. 100 pA for a clock period is 8 uV on a
+* 1 pF capacitor.
 .option sparse method=trap reltol=1e-3 trtol=7 rshunt=1e12 abstol=1e-10

@@ -407,10 +407,11 @@ Loop runs stopped while the comparator regenerated
 
 In the sign-off run of commit 6af2f7c, three of 29 loop runs stopped with a timestep too small
 (loop_fast at ss_cold and -0.5 FS at 17.2 us, mismatch samples 2 and 11 at 21.1 and 3.58 us). Each
-stop fell on a clock edge, and the saved node voltages of the last accepted points (every node, in
-hand reruns of signoff's own decks that stopped at the same instant) showed the StrongARM in the
-middle of its regeneration, with set_n and reset_n near 0.6 V and the NOR latch's inputs rising.
-At the ff_hot stop the synchroniser's flip-flop switched in the same 50 ps. Newton then failed at
+stop fell on a clock edge. We saved every node's voltage up to two stops, in hand reruns of
+signoff's own decks that stopped at the same instant (sample 11, and loop_fast at ff_hot and
++0.5 FS on commit 2b48522). Both showed the StrongARM in the middle of its regeneration, with
+set_n and reset_n near 0.6 V and the NOR latch's inputs rising, and at the ff_hot stop the
+synchroniser's flip-flop switched in the same 50 ps. Newton then failed at
 every step down to the smallest, and the node named in the message (clk or vref) is only the one
 that fails last.
 
