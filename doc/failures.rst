@@ -238,9 +238,6 @@ same 0.5 us, with the reduced ctrl. The whole ff_hot run at +0.5 FS then finishe
 (0.073 % FS). A likely cause, read in the solver's source and not proven, is that KLU keeps the
 pivot order of its first factorisation, which is singular at a start from 0 V.
 
-the whole loop at 1.32 V (24 a point over 8 us), and neither did an absolute tolerance of 1e-9. The
-cause is not found, and the runs are listed in signoff/pending.
-
 Integrator 1 gain at ff_hot with its whole virtual-ground network
 -----------------------------------------------------------------
 
