@@ -49,15 +49,14 @@ this synchroniser.
 
 ## Results
 
-The block figures come from `signoff run signoff/godelta.toml` and `signoff run
-signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 6af2f7c with an
-empty HOME, and the circuits of the blocks are the same here. The loop figures (loop_fast,
-loop_slow, loop_range) come from `signoff sim` runs of commit 0378a53 at the rows' corners, inputs
-and mismatch samples, with the solver settings of benches/loop_common.inc. Integrator 1 is
-simulated from its extracted layout (capacitance only) in every run, and every other block from
-its schematic with junction areas and estimated wire loads. No figure comes from the model yet.
-The CI of the last landing (commit 0db8581) passed in 2256 s, and a .ci/run on a clean clone of
-6eaf8b2 took 2305 s on 8 cores (2264 s in godelta's spec check) with nothing else running.
+The figures come from `signoff run signoff/godelta.toml` and `signoff run
+signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 249e29c with an
+empty HOME. Later commits change only documents, comments and the project's own lines of
+signoff/pending. Integrator 1 is simulated from its extracted layout (capacitance only) in every
+run, and every other block from its schematic with junction areas and estimated wire loads. No
+figure comes from the model yet. The run exited 0 with SIGNOFF OPEN for godelta (26 of 33 rows
+met, the other 7 not built) and SIGNOFF PASS for integrator1. It took 35 min 12 s on 8 cores and
+203.8 CPU minutes in all, while other simulations loaded the machine for its first 25 minutes.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
 |---|---|---|---|
@@ -66,7 +65,7 @@ The CI of the last landing (commit 0db8581) passed in 2256 s, and a .ci/run on a
 | dc_slow_tt | ≤ 1 % FS | 0.000 / 0.000 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
 | range_change | ≤ 1 % FS | 0.012 % FS (tt, +0.5 FS) | loop_range |
 | supply_current | ≤ 1.8 mA | 0.677 mA (tt) | loop_fast |
-| offset_sigma (stretch) | ≤ 2 mV | 1.17 mV, the standard deviation of the 14 of 16 samples that finished (samples 6 and 13 stop) | loop_fast |
+| offset_sigma (stretch) | ≤ 2 mV | not measured, because samples 6 and 13 stop in the solver; the sample standard deviation of the other 14 offsets is 1.17 mV | loop_fast |
 | eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.823 / 0.833 / 0.816 (lowest of the three inputs) | loop_fast |
 | eld_step_slow | 0.6 to 1.4 | 0.937 (tt, +0.5 FS) | loop_slow |
 | reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 21.5 mV (ss_cold, +0.5 FS) and 0.40 mV (tt, 0) | loop_fast |
@@ -134,8 +133,9 @@ fast-range DC points, 16 mismatch samples, 3 slow-range points and the range cha
 reduced ctrl met that on the schematic. The circuit repairs of the integrators, the bias and the
 comparator, and the extracted integrator 1 (196 MOS instances where its schematic has 115, 71 rppd
 bars, 420 unit capacitors and 2206 wire capacitors) brought a run to 350 to 460 s, so the 29 runs
-need about 3.3 CPU hours. That fits CI on 8 cores but not within 120 minutes on 2, and the miss is
-listed in signoff/pending. Trapezoidal integration at the default factor took 88,600 Newton
+need about 3.3 CPU hours. The whole CI of 249e29c used 203.8 CPU minutes, which is 102 minutes on
+2 cores if they are kept busy, within the 120-minute limit. Its 35 minutes on 8 cores miss the
+30 that CI aims at, and the run time is listed in signoff/pending. Trapezoidal integration at the default factor took 88,600 Newton
 iterations at tt against 93,700 for gear at 14. A profile of a 4 us run (perf) put 55% of the
 time in the PSP model's evaluation and 13% more in its maths library calls, so the time follows
 the number of MOS instances and Newton iterations.
