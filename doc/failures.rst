@@ -418,7 +418,8 @@ stops to other runs:
 - A Newton limit of 40 iterations a time point: the same three stops at the same instants.
 - A 1 TOhm shunt on every node: two of three ran through, sample 2 then stopped at 15.2 us. With
   a current tolerance of 100 pA as well, sample 2 stopped at 27.4 us. A voltage tolerance of
-  10 uV or a gmin of 1e-10 left the ff_hot stop below where it was.
+  10 uV or a gmin of 1e-10 left the ff_hot stop of 2b48522 at the same instant, and a 2 ns cap on
+  the step ran that deck past 10 us.
 - 0.5 ns clock edges: two of three ran through. A clock with tanh-shaped edges and no breakpoints
   stopped every deck within 8.2 us.
 - 3 fF on the latch outputs and 2 fF on the comparator's other regenerating nodes: the three ran
@@ -430,8 +431,9 @@ stops to other runs:
   the nine, at 13.9 and 18.9 us.
 
 Fix: trapezoidal integration at the default factor of 7, with the 1 TOhm shunt and the 100 pA
-current tolerance. All nine corner runs finished, and so did gear at the same settings, but
-trapezoidal integration took fewer iterations. At tt the mean and the direct-path step stayed
+current tolerance. All nine corner runs finished, and so did gear at the same settings.
+Trapezoidal integration was taken because its runs finished sooner under the same load, and at tt
+and +0.5 FS it needed 88,600 Newton iterations against 93,700 for gear at 14. At tt the mean and the direct-path step stayed
 where they were (0 against 0.012 % FS and 0.823 against 0.826 at +0.5 FS). In signoff sim runs
 of commit 0378a53, the three slow-range runs and the range change finished too, and 2 of the 16
 mismatch samples stopped (sample 6 at 6.10 us and sample 13 at 16.2 us, node clk). The cause of
