@@ -135,10 +135,10 @@ comparator, and the extracted integrator 1 (196 MOS instances where its schemati
 bars, 420 unit capacitors and 2206 wire capacitors) brought a run to 350 to 460 s, so the 29 runs
 need about 3.3 CPU hours. The whole CI of 249e29c used 203.8 CPU minutes, which is 102 minutes on
 2 cores if they are kept busy, within the 120-minute limit. Its 35 minutes on 8 cores miss the
-30 that CI aims at, and the run time is listed in signoff/pending. Trapezoidal integration at the default factor took 88,600 Newton
-iterations at tt against 93,700 for gear at 14. A profile of a 4 us run (perf) put 55% of the
-time in the PSP model's evaluation and 13% more in its maths library calls, so the time follows
-the number of MOS instances and Newton iterations.
+30 that CI aims at, and the run time is listed in signoff/pending. Trapezoidal integration at the
+default factor took 88,600 Newton iterations at tt against 93,700 for gear at 14. A profile of a
+4 us run (perf) put 55% of the time in the PSP model's evaluation and 13% more in its maths
+library calls, so the time follows the number of MOS instances and Newton iterations.
 
 ## Files
 
