@@ -50,8 +50,8 @@ XRSB5 sb4 sb5 vss rppd w=0.5u l=48.385u
 XRSB6 sb5 sb6 vss rppd w=0.5u l=48.385u
 XRSB7 sb6 sb7 vss rppd w=0.5u l=48.385u
 XRSB8 sb7 cms vss rppd w=0.5u l=48.385u
-XCSA senp cms cap_cmim w=8u l=8u                                                              ; 100 fF feed-forward across the sense resistor
-XCSB senn cms cap_cmim w=8u l=8u
+XCSA senp cms cap_cmim w=14.09u l=14.09u                                                      ; 300 fF feed-forward, well above the sense bars' and XME1's capacitance at cms
+XCSB senn cms cap_cmim w=14.09u l=14.09u
 
 * COMMON-MODE AMPLIFIER
 XMET etail ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u   ; 20 uA

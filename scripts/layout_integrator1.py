@@ -27,7 +27,7 @@ RES = {  # name: (w, l, bars)
 }
 UNIT = 10910  # C1 unit capacitor
 MILLER = 34600
-FEEDFORWARD = 8000
+FEEDFORWARD = 14090
 
 # C1 array: slices in fill order with their unit counts, filled column by column
 SLICES = [("sl", 78), ("f", 26), ("s3", 24), ("f2", 4), ("f3", 8), ("s2", 12), ("f1", 2), ("s1", 6),
