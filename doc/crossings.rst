@@ -295,3 +295,58 @@ crossings, to leave the machine to the sign-off run. Figures at +0.5 FS:
 
 The reset_cm2 miss at slow_bcs_hot is OTA 2's common mode out of range, the same fault as its
 common-mode margin above (doc/failures.rst). fast_wcs_cold and fast_wcs_hot were not run again.
+
+OTA 1 after the common-mode mend
+--------------------------------
+
+OTA 1's common-mode feed-forward capacitors are now 300 fF instead of 100 fF, and ota1_loop runs
+with 500 DC iterations (Design failures, sections "OTA 1 common-mode margin at ss, bcs, 1.08 V,
+125 C" and "Operating point of ota1_loop at tt"). We ran
+``signoff sim -j 2 crossings/godelta_crossings.toml ota1_loop --corner CROSSING`` at each crossing
+on commit b5e88b4, with integrator 1 extracted from its layout and every other block from its
+schematic. Figures are given as slow range / fast range, with the gain from the slow range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 12
+
+   * - Crossing
+     - Gain (60 min)
+     - Margin (55 min)
+     - CM margin (45 min)
+     - Verdict
+   * - ss_cold
+     - 74.0 dB
+     - 76.4 / 83.2 deg
+     - 75.2 / 75.0 deg
+     - met
+   * - fast_hot_low
+     - 64.7 dB
+     - 59.4 / 68.6 deg
+     - 61.7 / 61.3 deg
+     - met
+   * - slow_bcs_cold
+     - 73.0 dB
+     - 65.7 / 74.3 deg
+     - 68.8 / 68.5 deg
+     - met
+   * - slow_bcs_hot
+     - 66.1 dB
+     - 61.2 / 69.6 deg
+     - 56.2 / 55.5 deg
+     - met
+   * - fast_wcs_cold
+     - 73.8 dB
+     - 75.4 / 83.1 deg
+     - 75.2 / 75.0 deg
+     - met
+   * - fast_wcs_hot
+     - 66.8 dB
+     - 69.5 / 77.5 deg
+     - 69.5 / 69.3 deg
+     - met
+
+Every run reached its operating point by gmin stepping, and none fell back to a transient one. No
+locked corner with a temperature or supply setting reproduces the slow_bcs_hot case, so it has no
+row of its own. ota2_loop, the comparator, startup and loop_fast were not run again at the
+crossings.

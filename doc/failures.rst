@@ -401,3 +401,67 @@ gain is then 17 dB at low frequency instead of 74 dB at tt, and the loop no long
 common mode. The fixed loads were widened from 24 to 26 um to centre the common mode at the locked
 corners, which leaves less range at this crossing. Not mended yet: the controlled share of the load
 needs more range, with its loop gain held down to keep the margin. Listed in signoff/pending.
+
+OTA 1 common-mode margin at ss, bcs, 1.08 V, 125 C
+--------------------------------------------------
+
+At that crossing the extracted OTA 1 had 41.4 degrees of common-mode margin in the slow range and
+41.0 degrees in the fast range, against 45, with the crossover at 4.7 MHz. We read the phase of
+each node of the loop in hand runs of signoff's deck and found two causes.
+
+- Besides the Miller pole, the common-mode loop lags at three nodes. At cms the 200 kOhm sense bars,
+  with their own capacitance and the gate of XME1, stood against only 100 fF of feed-forward and
+  lagged 16 degrees at the crossover. At cmc the diode XMD1 drives the gates of XMD1, XMKA and XMKB
+  (192 um2 at 4 um) and lagged 14 degrees, and ca lagged 7 degrees. These lags are about the same at
+  tt.
+- At this crossing the input pair's tail leaves saturation. With bcs resistors the bias current is
+  1.65 times typical, so XMT carries 60 uA with a Vdsat of 0.26 V, and only 0.21 V is left across
+  it. vg1 sits at 0.385 V instead of 0.36 V, because integrator 2's output common mode is out of
+  range there (0.724 V) and lifts vg1 through the T network. The tail then has 76 uS of output
+  conductance where it has 5.7 uS at tt. Above 100 kHz vg follows fb through C1, so the pair feeds
+  the common mode of fb into d1 with the opposite sign and without the CMFB's lag. The lag at d1 grew
+  from 45 to 60 degrees at the crossover. With an ideal tail current in a scratch copy the margin
+  was 54.1 degrees.
+
+Fix: the feed-forward capacitors across the sense resistors (XCSA, XCSB) are 300 fF instead of
+100 fF, which takes most of the lag out of cms. The drawn block then gave 56.2 and 55.5 degrees at
+the crossing, and the differential margin at ff_hot fell from 60.1 to 58.9 degrees. Three other
+mends were run on the schematic at the crossing, where the first circuit read 51.5 degrees:
+
+- CM-controlled loads and their diode at 8 um by 2 um gave 70.9 degrees, but the short XMKA and XMKB
+  raised the integrator's in-band noise in a .noise run at tt by a third, so it was dropped.
+- Every mirror from ibias at half its current density left the tail still 20 mV short of
+  saturation and gave 55.5 degrees, at twice the mirror area.
+- The input pair's bulk on its tail gave 56.8 degrees and cost 2.2 dB of gain.
+
+With the far end of the T network held at 0.6 V in a scratch copy, as if integrator 2 kept its
+common mode, the first OTA 1 still read 44.4 degrees, so OTA 1 needed the mend on its own. No locked
+corner reproduces the case. On the first circuit ss_cold at 125 C read 56.1 degrees, ff_hot at
+1.08 V 48.8 degrees, and tt at 125 C and 1.08 V 53.1 degrees, so the case stays in the crossing
+runs.
+
+Operating point of ota1_loop at tt
+----------------------------------
+
+ota1_loop at tt reached its operating point in the default and slow-range runs only through the
+transient fallback. Hand runs of signoff's own deck showed the following.
+
+- Newton fails from the bench's guesses at every corner, and ngspice then steps gmin. At tt in the
+  slow range the extracted block failed gmin and source stepping as well, while the schematic
+  finished gmin stepping.
+- The operating point is unique. Gmin stepping, a guess at every node and a start from railed
+  outputs all gave the same point. The transient fallback had not settled the resonator loop, and
+  left integrator 2's outputs 13 mV apart and OTA 1's 0.76 mV apart.
+- Whether gmin stepping finished turned on changes that carry no DC current. With 20 of the block's
+  2035 wire capacitors dropped at random it failed in 1 of 6 trials at tt and in 2 of 8 at
+  fast_wcs_cold. A 1e13 Ohm shunt at every node cured tt at first and failed again once the
+  feed-forward capacitors had changed the layout.
+- In a disabled Cc slice both PMOS of the driver are off, and the node between them is held by
+  leakage alone. It moved from 0.30 V to 0.82 V between shunts of 1e11 and 1e13 Ohm. Tying it did
+  not make the operating point robust, so it is not the cause here, but it is a node of dac_eld with
+  no DC path.
+
+Fix: ota1_loop raises the DC iteration limit (itl1) to 500, as integrator1_ac does. Gmin stepping
+then finished in both ranges at the three locked corners and the five other crossings, and in 28
+trials with random wire capacitors dropped at tt and fast_wcs_cold. At tt the output offset is now
+below 1 uV where the fallback left 0.76 mV.
