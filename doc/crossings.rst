@@ -303,8 +303,9 @@ OTA 1's common-mode feed-forward capacitors are now 300 fF instead of 100 fF, an
 with 500 DC iterations (Design failures, sections "OTA 1 common-mode margin at ss, bcs, 1.08 V,
 125 C" and "Operating point of ota1_loop at tt"). We ran
 ``signoff sim -j 2 crossings/godelta_crossings.toml ota1_loop --corner CROSSING`` at each crossing
-on commit b5e88b4, with integrator 1 extracted from its layout and every other block from its
-schematic. Figures are given as slow range / fast range, with the gain from the slow range.
+on the circuits, layout and benches of commit 9a8c8a6, with integrator 1 extracted from its layout
+and every other block from its schematic. Figures are given as slow range / fast range, with the
+gain from the slow range.
 
 .. list-table::
    :header-rows: 1
