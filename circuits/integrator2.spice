@@ -2,20 +2,33 @@
 .subckt ota2 vgp vgn outp outn senp senn vcm reset ibias vdd vss
 
 * BIAS AND TAIL
-XMB ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u      ; 10 uA reference, low density for tail headroom
-XMT tail ibias vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=15.9p ad=12.2p ps=83.1u pd=67u        ; 80 uA, OTA 2 must settle the Cc step in the fast range
+* The tail has a diode of its own at a quarter of XMB's density, so that it stays saturated with
+* slow MOS at 1.08 V and 125 C, where the bias runs at 1.65 times its typical current. Out of
+* saturation, a rise of vg2 through C2 cuts the pair's current, which closes a positive
+* common-mode loop against the CMFB.
+XMB ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u      ; 10 uA reference
+XMNT vbt nb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; 10 uA, half of XMNB
+XMBT vbt vbt vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.5u         ; a quarter of XMB's density, Vdsat of the tail 0.18 V at that corner
+XMT tail vbt vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.0p ad=48.6p ps=285u pd=268u         ; 80 uA, OTA 2 must settle the Cc step in the fast range
 
 * INPUT PAIR
 XM1A d1a vgp tail vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u          ; short, so its gate capacitance keeps beta up in the fast range
 XM1B d1b vgn tail vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 XMCA d1a vbc ca vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u        ; cascode, first stage gain
 XMCB d1b vbc cb vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
-XMLA ca vbn vss vss sg13_lv_nmos w=26u l=4u ng=6 as=6.24p ad=4.94p ps=37.5u pd=28.3u            ; fixed 30 uA of the 40 uA load, wider than XMNN for its lower Vds
-XMLB cb vbn vss vss sg13_lv_nmos w=26u l=4u ng=6 as=6.24p ad=4.94p ps=37.5u pd=28.3u
-XMKA ca cmc vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u           ; CM-controlled quarter, keeps the CM loop gain down
-XMKB cb cmc vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMBN vbn ibias vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.5u pd=33.5u       ; 30 uA for the fixed part
-XMNN vbn vbn vss vss sg13_lv_nmos w=24u l=4u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u          ; same density as the fixed loads
+XMLA ca vbn vss vss sg13_lv_nmos w=28u l=4u ng=7 as=5.92p ad=5.92p ps=35u pd=35u            ; fixed 33 uA of the 41 uA load, wider than 3 XMNN for its lower Vds
+XMLB cb vbn vss vss sg13_lv_nmos w=28u l=4u ng=7 as=5.92p ad=5.92p ps=35u pd=35u
+XMKA ca cmc vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; CM-controlled part, keeps the CM loop gain down
+XMKB cb cmc vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* FIXED-LOAD REPLICA
+* The fixed loads are biased from an eighth-size copy of the tail and the input pair, so that they
+* follow the pair's current wherever the tail runs short of headroom. Biased from ibias, they sank
+* more than the pair gave at slow MOS, bcs passives, 1.08 V and 125 C, and the CMFB ran out of range.
+XMBN rtail vbt vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.5u       ; an eighth of XMT
+XMRA vbn vgp rtail vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u           ; an eighth of the input pair
+XMRB vbn vgn rtail vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMNN vbn vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u           ; same density as the fixed loads
 XMBC vbc ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u        ; 10 uA for the cascode bias
 XMNC vbc vbc vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; same length as the cascode at eight times its density, 0.15 to 0.25 V across the loads
 
@@ -51,7 +64,13 @@ XME1 vdd cms etail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u 
 XME2 cmd vcm etail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XMPD cmd cmd vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMPM cmc cmd vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMD1 cmc cmc vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u          ; same as a CM-controlled half
+XMD1 cmc cmc vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; same as a CM-controlled half, short so that cmc is a high pole of the CM loop
+
+* INPUT LEVEL SHIFT
+* Each virtual ground sinks 0.34 to 0.70 uA through R2, which holds vg2 45 to 60 mV below
+* integrator 1's output common mode and gives that headroom to the tail.
+XMSA vgp nb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; 0.46 uA, long and narrow for little capacitance
+XMSB vgn nb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ota2
 
 * CAPACITOR SLICE: series switch at the virtual ground, plate tied to fb when off
