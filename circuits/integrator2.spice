@@ -67,7 +67,7 @@ XMPM cmc cmd vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=1
 XMD1 cmc cmc vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; same as a CM-controlled half, short so that cmc is a high pole of the CM loop
 
 * INPUT LEVEL SHIFT
-* Each virtual ground sinks 0.34 to 0.70 uA through R2, which holds vg2 45 to 60 mV below
+* Each virtual ground sinks 0.34 to 0.70 uA through R2, which holds vg2 37 to 66 mV below
 * integrator 1's output common mode and gives that headroom to the tail.
 XMSA vgp nb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; 0.46 uA, long and narrow for little capacitance
 XMSB vgn nb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

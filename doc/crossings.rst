@@ -295,3 +295,104 @@ crossings, to leave the machine to the sign-off run. Figures at +0.5 FS:
 
 The reset_cm2 miss at slow_bcs_hot is OTA 2's common mode out of range, the same fault as its
 common-mode margin above (doc/failures.rst). fast_wcs_cold and fast_wcs_hot were not run again.
+
+OTA 2 after the common-mode repair
+----------------------------------
+
+OTA 2 was mended as described in Design failures, under OTA 2 common mode at slow MOS, bcs
+passives, 1.08 V and 125 C, mended. Every figure below is from the schematic of integrator 2 with
+the extracted integrator 1, made on commit 34a8142. The runs were:
+
+- ``signoff sim -j 2 signoff/godelta.toml ota2_loop --corner tt,ss_cold,ff_hot``,
+- ``signoff sim -j 2 crossings/godelta_crossings.toml ota2_loop --corner
+  fast_hot_low,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot``,
+- ``signoff sim signoff/godelta.toml loop_fast --corner tt --at dc_input=0.5 --samples 0`` and the
+  same command on crossings/godelta_crossings.toml with ``--corner slow_bcs_hot``.
+
+Figures are given as slow range / fast range, with the gain from the slow range. Every run
+reached its operating point without ngspice's transient fallback.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 18 16 12
+
+   * - Corner
+     - Gain
+     - Margin (55 min)
+     - CM margin (45 min)
+     - CM crossover
+     - Verdict
+   * - tt
+     - 58.6 dB
+     - 81.3 / 95.4 deg
+     - 64.8 / 67.0 deg
+     - 7.1 / 7.2 MHz
+     - met
+   * - ss_cold
+     - 61.2 dB
+     - 93.1 / 106.7 deg
+     - 70.1 / 72.0 deg
+     - 5.8 / 5.9 MHz
+     - met
+   * - ff_hot
+     - 50.8 dB
+     - 69.8 / 81.6 deg
+     - 59.2 / 61.6 deg
+     - 8.0 / 8.1 MHz
+     - met
+   * - fast_hot_low
+     - 50.7 dB
+     - 73.4 / 86.0 deg
+     - 57.0 / 59.4 deg
+     - 7.8 / 7.9 MHz
+     - met
+   * - slow_bcs_cold
+     - 60.1 dB
+     - 86.7 / 100.1 deg
+     - 62.3 / 64.6 deg
+     - 8.3 / 8.4 MHz
+     - met
+   * - slow_bcs_hot
+     - 54.4 dB
+     - 78.6 / 92.0 deg
+     - 53.6 / 56.1 deg
+     - 7.5 / 7.6 MHz
+     - met
+   * - fast_wcs_cold
+     - 60.2 dB
+     - 85.4 / 96.9 deg
+     - 68.8 / 70.9 deg
+     - 6.1 / 6.1 MHz
+     - met
+   * - fast_wcs_hot
+     - 51.3 dB
+     - 77.5 / 85.2 deg
+     - 65.4 / 67.5 deg
+     - 5.6 / 5.6 MHz
+     - met
+
+The row ota2_cm_phase_margin_hot adds a run at 125 C to every corner named with ``--corner``. At
+ss_cold, where the row stands, it read 64.7 / 66.8 degrees. The other runs at 125 C are not in
+the table.
+
+loop_fast at +0.5 FS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 62 22
+
+   * - Corner
+     - Figures
+     - Verdict
+   * - tt
+     - error 0.012 % FS, ELD step 0.828, reset y1 / y2 5.0 / 0.18 mV, CM1 / CM2 18.8 / 6.5 mV,
+       supply 0.670 mA, 460 CPU s
+     - met
+   * - slow_bcs_hot
+     - error 0.177 % FS, ELD step 0.803, reset y1 / y2 11.8 / 0.07 mV, CM1 / CM2 6.2 / 28.1 mV,
+       supply 1.053 mA, 407 CPU s
+     - met
+
+reset_cm2 at slow_bcs_hot read 111.3 mV before the repair. loop_fast was not run at the other
+crossings, and ota1_loop, comparator and startup were not run again at the crossings.
+model_agreement has no figure, since there is no model yet.

@@ -401,3 +401,89 @@ gain is then 17 dB at low frequency instead of 74 dB at tt, and the loop no long
 common mode. The fixed loads were widened from 24 to 26 um to centre the common mode at the locked
 corners, which leaves less range at this crossing. Not mended yet: the controlled share of the load
 needs more range, with its loop gain held down to keep the margin. Listed in signoff/pending.
+
+OTA 2 common mode at slow MOS, bcs passives, 1.08 V and 125 C, mended
+-----------------------------------------------------------------------
+
+The operating point of ota2_loop at that crossing showed two faults behind the out-of-range
+common mode reported above:
+
+- The tail XMT had 0.16 V across it against a Vdsat of 0.26 V, so it gave 110 uA where its mirror
+  ratio gives 132 uA. The fixed loads, biased from ibias, still sank 52 uA a side, and the CM
+  amplifier had to turn the controlled loads down to 3 uA, with XME2 at 3.1 uA of its 31 uA tail.
+- Out of saturation, the tail had 300 uS of output conductance. The common mode of vg2 follows the
+  output through C2 above about 250 kHz in the slow range, so a rising output cut the pair's
+  current and pushed the output further up. That positive path was larger than the CMFB's own,
+  which reached d1 through XME2 at 62 uS.
+
+Curing either fault alone was not enough. With the fixed loads on a replica of the pair but the
+tail still out of saturation, the common mode was centred (0.604 V) and the CM margin read 1.5
+degrees. A 10 pF capacitor on vbn, to keep the replica out of the CM loop, gave
+-24.6 degrees. A level shift of 0.17 V at vg2 saturated the tail and gave 54 degrees, but the input
+pair then ran short of Vds and OTA 2 lost 4.7 dB of gain.
+
+Fix, all in OTA 2:
+
+- The tail takes its gate from its own diode XMBT at a quarter of XMB's density, fed with 10 uA by
+  XMNT, so its Vdsat at the crossing is 0.18 V.
+- Each virtual ground sinks 0.34 to 0.70 uA (XMSA, XMSB), which holds vg2 37 to 66 mV below
+  integrator 1's output common mode through R2 at the locked corners and gives that headroom to
+  the tail.
+- The fixed loads are biased from an eighth-size copy of the tail and the input pair (XMBN, XMRA,
+  XMRB into XMNN), so they follow the pair's current wherever the tail runs short.
+- The CM-controlled loads and XMD1 are 4 um by 2 um instead of 8 um by 4 um. Their gate capacitance
+  had put the pole at cmc close to the CM crossover, and the CM margin at tt rose from 61.7 to
+  79 degrees with this change alone.
+
+At the crossing the output common mode now sits at 0.621 V, the tail has 0.21 V across it and
+42 uS of output conductance, and ota2_loop reads a CM margin of 53.6 / 56.1 degrees (slow / fast
+range). loop_fast there at +0.5 FS leaves reset with reset_cm2 at 28.1 mV, where it read 111.3 mV.
+OTA 2's DC gain fell by 0.8 dB at tt (58.6 dB), 0.35 dB at ss_cold and 1.6 dB at ff_hot (50.8 dB),
+mostly because the level shift takes Vds from the input pair, and at ff_hot also because the tail
+now runs at 151 uA where XMT gave 137 uA. The lowest gain at the crossings is 50.7 dB
+(fast_hot_low). The differential margins moved by at most 2.5 degrees and the crossovers by at
+most 5%. The figures are in Crossing runs, under OTA 2 after the common-mode repair.
+
+The row ota2_cm_phase_margin_hot holds ss_cold at 125 C. There the first OTA 2 read 43.0 degrees
+in the slow range with its outputs 46 mV above VCM2, and its fast-range operating point came only
+from the transient fallback, with the outputs 31 mV apart. ff_hot at 1.08 V read 47.2 / 45.8
+degrees and did not show the fault. The mended OTA 2 reads 64.7 / 66.8 degrees at ss_cold and
+125 C.
+
+Transient operating point in the AC benches
+-------------------------------------------
+
+ota2_loop at tt in the slow range reached its operating point only through ngspice's transient
+fallback, and so did ota1_loop at tt, whose deck has the same DC circuit. A hand run of the deck
+from signoff's run folder showed the sequence: the first Newton iterations gave NaN at vref,
+dynamic gmin stepping stalled with its steps shrinking near 1.06 nS, true gmin stepping and source
+stepping failed, and the transient left o2p and o2n 13.4 mV apart, where the DC solution has them
+within 1 uV.
+
+The solution itself is unique. On the first circuit, from every guess that converged, with and
+without the bench's nodeset, and with a 1.07 nS shunt on every node from two different guesses,
+the node voltages agreed to within about 1 uV. The comparator's SR latch sits at its balanced
+point in every solution, since the clock holds the StrongARM in precharge, and the StrongARM and
+its buffers keep the latch's state away from integrator 2. The fault is numerical and depends on
+the starting point. We ran each deck with 12 guesses of the vg1, o1, vg2 and o2 nodes in place of
+the bench's own:
+
+- On the mended OTA 2, 4 of the 12 fell back at tt (one of them failed the transient as well) and
+  3 of the 12 at each of ss_cold and ff_hot in the slow range, and none of the 36 in the fast
+  range.
+- With only integrator 1's range pin held high and everything else in the slow range, all 36
+  converged. Integrator 1's trim code did not matter (7 of 36 fell back at 0000 and at 1111).
+- Without the comparator, 5 of the 10 failing guesses still fell back, and without dac_eld 3.
+- The series nodes of the bank-decoder NOR gates and of the disabled Cc drivers, and the
+  comparator's tail in precharge, are held only by leakage. A 1 GOhm resistor from each to ground
+  cut the fallbacks of the first circuit from 7 to 1 of 24 (tt and ff_hot), but on the mended
+  circuit the one in integrator 1 alone did not help (7 of 36).
+- A pivot ratio of 1e-2 (9 of 36 fell back), rshunt = 1e10 (7), a relative tolerance of 1e-3 (5)
+  and guesses at every bias node (2) or at every bias and OTA 2 node (9) did not make it robust.
+
+With the mended OTA 2, every run of ota2_loop at the locked corners, at the crossings and at
+ss_cold and 125 C, and every run of ota1_loop at the locked corners, converges without the
+fallback. No guess or option went into the bench, because none made the operating point robust,
+and the sensitivity that remains sits in integrator 1's slow-range state. A change to the
+circuits or the deck can bring the fallback back, and loopgain.py's check on the output offset
+(20 mV) would not catch an offset of 13 mV like the one above.
