@@ -32,9 +32,9 @@ XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
 
 * SOLVER
 * The sparse solver runs through the ff_hot and ss_cold runs that stalled with the other solver.
-* Gear at a truncation-error factor of 14 stopped one loop run in three to ten on a clock edge,
-* and trapezoidal integration at the default factor ran every corner run through
-* (doc/failures.rst). The 1 TOhm shunt on every node and the 100 pA current tolerance each let
-* stopping runs through under gear at no measurable cost. 100 pA for a clock period is 8 uV on a
-* 1 pF capacitor.
-.option sparse method=trap reltol=1e-3 trtol=7 rshunt=1e12 abstol=1e-10
+* Trapezoidal integration at the default truncation-error factor, with ngspice's default current
+* tolerance of 1 pA. Each stop seen so far fell while the StrongARM regenerated from a small
+* input; gear at a factor of 14 stopped one run in three to ten, and a 100 pA current tolerance
+* stopped 3 of 21 runs (doc/failures.rst). The 1 TOhm shunt on every node holds nodes that only
+* leakage reaches.
+.option sparse method=trap reltol=1e-3 trtol=7 rshunt=1e12
