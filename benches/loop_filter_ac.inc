@@ -45,5 +45,11 @@ Vprobe2n f2n o2n dc 0 ac 0
 Iinject2p 0 f2p dc 0 ac 0
 Iinject2n 0 f2n dc 0 ac 0
 
-* OPERATING POINT GUESS
+* OPERATING POINT
+* Newton fails from the guesses below at every corner, and ngspice then steps gmin. Some of those
+* steps need more than the default 100 iterations, and whether they finished within 100 turned on
+* details as small as the order of the wire capacitors or the crossing. A step that ran out sent
+* ngspice to a transient operating point, in which the resonator loop had not settled. The limit
+* is raised to 500. The operating point is the same from every start that converges.
+.option itl1=500
 .nodeset v(vg1p)=0.33 v(vg1n)=0.33 v(o1p)=0.4 v(o1n)=0.4 v(vg2p)=0.37 v(vg2n)=0.37 v(o2p)=0.6 v(o2n)=0.6

@@ -1,14 +1,6 @@
 OTA 1 loop gain in its integrator, differential and common mode
 .include $ROOT/benches/loop_filter_ac.inc
 
-* OPERATING POINT
-* Newton fails from the include's guesses at every corner, and ngspice then steps gmin. Some of
-* those steps need more than the default 100 iterations, and whether they finished within 100
-* turned on details as small as the order of the wire capacitors. A step that ran out sent ngspice
-* to a transient operating point, in which the resonator loop had not settled. The limit is raised
-* to 500. The operating point is the same from every start that converges.
-.option itl1=500
-
 .control
 op
 set wr_singlescale
