@@ -27,7 +27,7 @@ Xcsrcp inp 0 cap_cmim w=18.2u l=18.2u    ; OTA 2 output load, 0.5 pF
 Xcsrcn inn 0 cap_cmim w=18.2u l=18.2u
 
 * DEVICE UNDER TEST
-Xdut inp inn clk q qb vddcomp 0 comparator
+Xdut inp inn clk 0 q qb vddcomp 0 comparator
 
 * LOAD
 * Both outputs carry a register D input and a short wire, to keep the SR latch symmetric.

@@ -1,9 +1,14 @@
-.subckt comparator inp inn clk q qb vdd vss
+.subckt comparator inp inn clk reset q qb vdd vss
 
-* CLOCK INVERTER
-* clkb is high while CLK is low, so the latch evaluates on the falling edge of CLK.
-XMclkn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fast precharge edge, not timed
-XMclkp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; 0.1 ns rise into about 12 fF at ss_cold
+* CLOCK GATE
+* clkb is high while CLK is low and reset is released, so the latch evaluates on the falling edge
+* of CLK. Held in reset, the integrators' outputs are shorted, and the latch would sit metastable
+* on a zero input at every edge, so it stays in precharge and the SR latch keeps its state.
+* Reset is released just after a rising edge of CLK, while clkb is already low.
+XMclkn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; fast precharge edge, not timed
+XMrstn clkb reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static while converting
+XMrstp clkm reset vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; in series with XMclkp, twice its width
+XMclkp clkb clk clkm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; the stack matches the former 2 um inverter, 0.1 ns rise into about 12 fF at ss_cold
 
 * STRONGARM LATCH
 XMtail tail clkb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    ; half the pair width, stays in triode while evaluating

@@ -10,7 +10,7 @@ XINT2 o1p o1n vg2p vg2n o2p o2n o2p o2n range trim0 trim1 trim2 trim3 reset vcm2
 * QUANTIZER AND FEEDBACK
 * RANGE and TRIM are static pins, changed only while RST_N is low, and drive the bank
 * decoders of both integrators and the Cc DAC directly.
-XCMP o2p o2n clk decision decisionb vdd vss comparator
+XCMP o2p o2n clk reset decision decisionb vdd vss comparator
 XCTRL clk rst_n decision bit bitb dout reset vdd vss ctrl
 XDAC bit bitb vref vg1p vg1n vg2p vg2n vdd vss dac_nrz
 XELD bit bitb vref vg2p vg2n range trim0 trim1 trim2 trim3 vdd vss dac_eld
