@@ -32,10 +32,8 @@ XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
 
 * SOLVER
 * The sparse solver runs through the ff_hot and ss_cold runs that stalled with the other solver.
-* Gear at the default truncation-error factor. The runs that stopped did so while the StrongARM or
-* its SR latch switched with steps of 0.1 to 5 ns, and under trapezoidal integration clk, set_n and
-* reset_n then swung in sign from point to point (doc/failures.rst). Gear damps that error, where
-* trapezoidal integration stopped 3 of 21 runs and gear at a factor of 14 one run in three to ten.
-* The 1 TOhm shunt on every node holds nodes that only leakage reaches, and 100 pA for a clock
-* period is 8 uV on a 1 pF capacitor.
-.option sparse method=gear reltol=1e-3 trtol=7 rshunt=1e12 abstol=1e-10
+* Trapezoidal integration at the default truncation-error factor (doc/failures.rst). Gear at the
+* same factor stopped as often and took about 20% more CPU time. The 1 TOhm shunt on every node
+* holds nodes that only leakage reaches, and 100 pA for a clock period is 8 uV on a 1 pF
+* capacitor.
+.option sparse method=trap reltol=1e-3 trtol=7 rshunt=1e12 abstol=1e-10
