@@ -50,6 +50,8 @@ Iinject2n 0 f2n dc 0 ac 0
 * steps need more than the default 100 iterations, and whether they finished within 100 turned on
 * details as small as the order of the wire capacitors or the crossing. A step that ran out sent
 * ngspice to a transient operating point, in which the resonator loop had not settled. The limit
-* is raised to 500. The operating point is the same from every start that converges.
-.option itl1=500
+* is raised to 500. At ss, bcs passives, 1.08 V and 125 C gmin stepping still failed with the
+* nodes between the sense bars singular, and a 1 TOhm shunt on every node, as in the loop decks,
+* lets it finish.
+.option itl1=500 rshunt=1e12
 .nodeset v(vg1p)=0.33 v(vg1n)=0.33 v(o1p)=0.4 v(o1n)=0.4 v(vg2p)=0.37 v(vg2n)=0.37 v(o2p)=0.6 v(o2n)=0.6
