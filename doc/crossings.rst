@@ -452,3 +452,184 @@ loop_fast at +0.5 FS:
 reset_cm2 at slow_bcs_hot read 111.3 mV before the repair. loop_fast was not run at the other
 crossings, and ota1_loop, comparator and startup were not run again at the crossings.
 model_agreement has no figure, since there is no model yet.
+
+After the merge of both common-mode repairs
+-------------------------------------------
+
+Both common-mode repairs were merged (commit 7b15fbc), the comparator is now held in precharge
+during reset (commit 25b0a61), and the OTA loop benches run with a 1 TOhm shunt on every node for
+their operating point (commit b61ba40). We ran every block's shortest bench again at each crossing
+on commit b61ba40, with integrator 1 extracted from its layout and every other block from its
+schematic:
+
+- ``make crossing-runs BENCHES="ota1_loop ota2_loop" CROSSING_JOBS=4``,
+- ``make crossings-blocks CROSSING_JOBS=1`` on commit 25b0a61, of which the comparator and startup
+  runs stand, because neither those cells nor their benches changed after it,
+- ``signoff sim -j 1 crossings/godelta_crossings.toml loop_fast --corner CROSSING --at
+  dc_input=0.5 --samples 0``, one run for each crossing.
+
+OTA 1 (ota1_loop), with figures given as slow range / fast range and the gain from the slow range:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 12
+
+   * - Crossing
+     - Gain (60 min)
+     - Margin (55 min)
+     - CM margin (45 min)
+     - Verdict
+   * - ss_cold
+     - 74.0 dB
+     - 76.3 / 83.1 deg
+     - 75.2 / 75.0 deg
+     - met
+   * - fast_hot_low
+     - 64.6 dB
+     - 59.3 / 68.5 deg
+     - 61.7 / 61.5 deg
+     - met
+   * - slow_bcs_cold
+     - 72.9 dB
+     - 65.6 / 74.2 deg
+     - 68.8 / 68.6 deg
+     - met
+   * - slow_bcs_hot
+     - 65.2 dB
+     - 61.0 / 69.3 deg
+     - 58.2 / 57.5 deg
+     - met
+   * - fast_wcs_cold
+     - 73.8 dB
+     - 75.3 / 83.0 deg
+     - 75.2 / 75.0 deg
+     - met
+   * - fast_wcs_hot
+     - 66.7 dB
+     - 69.4 / 77.4 deg
+     - 69.5 / 69.3 deg
+     - met
+
+OTA 2 (ota2_loop), in the same form:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 12
+
+   * - Crossing
+     - Gain
+     - Margin (55 min)
+     - CM margin (45 min)
+     - Verdict
+   * - ss_cold
+     - 61.2 dB
+     - 93.1 / 106.7 deg
+     - 70.1 / 72.0 deg
+     - met
+   * - fast_hot_low
+     - 50.7 dB
+     - 73.4 / 86.0 deg
+     - 57.0 / 59.4 deg
+     - met
+   * - slow_bcs_cold
+     - 60.1 dB
+     - 86.7 / 100.1 deg
+     - 62.3 / 64.6 deg
+     - met
+   * - slow_bcs_hot
+     - 54.4 dB
+     - 78.6 / 92.0 deg
+     - 53.6 / 56.1 deg
+     - met
+   * - fast_wcs_cold
+     - 60.2 dB
+     - 85.4 / 96.9 deg
+     - 68.8 / 70.9 deg
+     - met
+   * - fast_wcs_hot
+     - 51.3 dB
+     - 77.5 / 85.2 deg
+     - 65.4 / 67.5 deg
+     - met
+
+Every ota1_loop and ota2_loop run reached its operating point by gmin stepping without ngspice's
+transient fallback. Before the shunt, ota2_loop at slow_bcs_hot fell back to a transient operating
+point with 29 to 39 mV between OTA 2's outputs, in the slow range on commit 7b15fbc and in the fast
+range on commit 25b0a61, and gave no figure.
+
+Comparator and startup:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 12
+
+   * - Crossing
+     - Delay (2 ns max)
+     - Errors, 1.08 V, 0.65 V CM
+     - Bias current (4 uA min)
+     - Verdict
+   * - ss_cold
+     - 1.008 ns
+     - 0
+     - 6.71 uA, settled at once
+     - met
+   * - fast_hot_low
+     - 0.419 ns
+     - 0
+     - 17.0 uA, settled at once
+     - met
+   * - slow_bcs_cold
+     - 0.996 ns
+     - 0
+     - 8.67 uA, settled at once
+     - met
+   * - slow_bcs_hot
+     - 0.733 ns
+     - 0
+     - 16.5 uA, settled at once
+     - met
+   * - fast_wcs_cold
+     - 0.477 ns
+     - 0
+     - 6.68 uA, settled at once
+     - met
+   * - fast_wcs_hot
+     - 0.425 ns
+     - 0
+     - 13.2 uA, settled at once
+     - met
+
+The bias settled within 2% before VDD reached 90% on both the 200 us and the 1 ms ramp, at the
+crossing's own temperature and at 125 C.
+
+loop_fast at +0.5 FS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 62 22
+
+   * - Crossing
+     - Figures
+     - Verdict
+   * - ss_cold
+     - error 0.220 % FS, ELD step 0.825, reset y1 / y2 15.5 / 0.10 mV, CM1 / CM2 18.8 / 20.9 mV
+     - met
+   * - fast_hot_low
+     - error 0.012 % FS, ELD step 0.818, reset y1 / y2 5.4 / 0.21 mV, CM1 / CM2 6.1 / 3.1 mV
+     - met
+   * - slow_bcs_cold
+     - error 0.208 % FS, ELD step 0.789, reset y1 / y2 22.5 / 1.56 mV, CM1 / CM2 21.3 / 18.4 mV
+     - met
+   * - slow_bcs_hot
+     - error 0.183 % FS, ELD step 0.805, reset y1 / y2 10.3 / 0.15 mV, CM1 / CM2 6.3 / 14.8 mV
+     - met
+   * - fast_wcs_cold
+     - error 0.037 % FS, ELD step 0.837, reset y1 / y2 8.3 / 0.21 mV, CM1 / CM2 19.8 / 25.9 mV
+     - met
+   * - fast_wcs_hot
+     - error 0.061 % FS, ELD step 0.860, reset y1 / y2 4.6 / 0.21 mV, CM1 / CM2 6.7 / 4.4 mV
+     - met
+
+Every loop run finished. slow_bcs_cold, which stopped in the solver on commit 6af2f7c, now runs
+through, and reset_cm2 at slow_bcs_hot is 14.8 mV where it read 111.3 mV before OTA 2's repair.
+model_agreement has no figure, since there is no model yet.

@@ -439,6 +439,54 @@ of commit 0378a53, the three slow-range runs and the range change finished too, 
 mismatch samples stopped (sample 6 at 6.10 us and sample 13 at 16.2 us, node clk). The cause of
 the Newton failure itself is not found, so the stops stay listed in signoff/pending.
 
+Loop runs stopped again after the common-mode repairs
+-----------------------------------------------------
+
+On the circuits with both common-mode repairs (commit 7b15fbc), the settings above stopped 3 of
+the 21 loop runs that had ended when the run was halted: loop_fast at tt and -0.5 FS at 1.47 us,
+and at ss_cold at 0 and +0.5 FS at 12.9 and 13.4 us. Going back to ngspice's default current
+tolerance of 1 pA (commit ba43b64) let those three through in hand reruns, but the next signoff sim
+stopped loop_fast at tt at 0 and +0.5 FS at 0.98 and 2.06 us.
+
+We saved every node's voltage up to four of these stops. Three of them fell while reset was held,
+where the integrators' outputs are shorted and the StrongARM evaluated a zero input at every
+falling edge of CLK. Its latch then sat metastable with set_n and reset_n near 0.6 V for up to
+22 ns, with the step grown to between 0.1 and 4.6 ns, and the stop came when it finally tipped. The
+fourth (ss_cold at 0 FS) came 0.7 ns after a falling edge, with 4 mV at the comparator's input,
+while the SR latch flipped with steps of 150 ps. At each stop clk, set_n and reset_n swung in sign
+from one time point to the next, by 0.5 to 1 mV on clk and by up to 0.4 V on set_n. That is the
+trapezoidal rule's alternating error on a stiff node (clk has 50 Ohm against about 70 fF) and on a
+regenerating one. The charge tolerance of 10 fC is larger than the whole charge of a latch node, so
+the truncation-error control did not shorten the step there.
+
+Hand reruns of the three stopping decks of 7b15fbc (to 3 us for the tt one and 15 us for the two
+at ss_cold):
+
+- Trapezoidal damping (xmu 0.4) ran the tt deck through but stopped ss_cold at 0 FS at 13.6 us.
+- A charge tolerance of 1 fC ran the decks it was tried on through, with 60% more CPU time.
+- Gear at a factor of 7 ran all three through with 19 to 41% more time points and 6 to 21% more
+  CPU time.
+- The default current tolerance ran all three through with 7 to 17% more time points, but stopped
+  two other runs, as above.
+
+The comparator is now held in precharge while reset is asserted (its clock inverter became a NOR
+with reset), so it no longer evaluates a shorted input, and its delay at ss_cold went from 0.986
+to 1.008 ns (limit 2 ns). With that comparator and gear at a factor of 7, signoff sim (commit
+25b0a61) finished eight of the nine fast-range corner runs, the three slow-range runs and the
+first two mismatch samples, but stopped loop_fast at ss_cold and -0.5 FS at 12.74 us. That stop
+fell at the start of a rising edge of CLK, 40 ns after the comparator had decided on 250 mV, with
+every node quiet at the last accepted point. A Newton limit of 100 iterations a time point gave the
+same stop, and a 2 ns cap on the step ran the deck past 13.5 us at 18% more CPU time. Gear took
+about 20% more time than trapezoidal integration on the runs that finished, which would put the
+sum of CI's CPU times past its 120 minutes on two cores.
+
+Fix: the comparator held in precharge during reset, with trapezoidal integration at the default
+factor, the 1 TOhm shunt and the 100 pA current tolerance. In signoff sim of commit eb3533c every
+fast-range corner run, the three slow-range runs and the range change finished and met their rows,
+and mismatch sample 14 of 16 stopped at 21.0 us (node vref), so offset_sigma is still not measured.
+What makes Newton fail at every step size after such an edge is not found, so the stops stay
+listed in signoff/pending.
+
 OTA 1 common-mode margin at ss, bcs, 1.08 V, 125 C
 --------------------------------------------------
 
