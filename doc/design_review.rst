@@ -131,7 +131,8 @@ signoff/pending.
      - Serious
      - At release each integrator's differential output must be under a third of its swing at
        -3 dBFS (100 mV for integrator 1, 115 mV for integrator 2) and each output common mode
-       within 50 mV of its VCM, at every corner.
+       within 50 mV of its VCM, at every corner. While reset is asserted the comparator stays in
+       precharge, so it does not evaluate the shorted integrators.
      - reset_y1, reset_y2, reset_cm1 and reset_cm2 (loop_fast, every corner) and their _slow rows
        (loop_slow, tt).
    * - C2

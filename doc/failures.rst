@@ -456,18 +456,18 @@ fourth (ss_cold at 0 FS) came 0.7 ns after a falling edge, with 4 mV at the comp
 while the SR latch flipped with steps of 150 ps. At each stop clk, set_n and reset_n swung in sign
 from one time point to the next, by 0.5 to 1 mV on clk and by up to 0.4 V on set_n. That is the
 trapezoidal rule's alternating error on a stiff node (clk has 50 Ohm against about 70 fF) and on a
-regenerating one. The charge tolerance of 10 fC is larger than the whole charge of a latch node, so
-the truncation-error control did not shorten the step there.
+regenerating one. The charge tolerance of 10 fC is larger than the whole charge of a latch node,
+which we take to be why the truncation-error control did not shorten the step there.
 
 Hand reruns of the three stopping decks of 7b15fbc (to 3 us for the tt one and 15 us for the two
 at ss_cold):
 
 - Trapezoidal damping (xmu 0.4) ran the tt deck through but stopped ss_cold at 0 FS at 13.6 us.
-- A charge tolerance of 1 fC ran the decks it was tried on through, with 60% more CPU time.
-- Gear at a factor of 7 ran all three through with 19 to 41% more time points and 6 to 21% more
-  CPU time.
-- The default current tolerance ran all three through with 7 to 17% more time points, but stopped
-  two other runs, as above.
+- A charge tolerance of 1 fC ran the two decks it was tried on through, with 61% more time points
+  a microsecond and 37% more CPU time at ss_cold.
+- Gear at a factor of 7 ran all three through, with 21 to 26% more time points a microsecond.
+- The default current tolerance ran all three through with 1 to 7% more time points a
+  microsecond, but stopped two other runs, as above.
 
 The comparator is now held in precharge while reset is asserted (its clock inverter became a NOR
 with reset), so it no longer evaluates a shorted input, and its delay at ss_cold went from 0.986
@@ -476,9 +476,10 @@ to 1.008 ns (limit 2 ns). With that comparator and gear at a factor of 7, signof
 first two mismatch samples, but stopped loop_fast at ss_cold and -0.5 FS at 12.74 us. That stop
 fell at the start of a rising edge of CLK, 40 ns after the comparator had decided on 250 mV, with
 every node quiet at the last accepted point. A Newton limit of 100 iterations a time point gave the
-same stop, and a 2 ns cap on the step ran the deck past 13.5 us at 18% more CPU time. Gear took
-about 20% more time than trapezoidal integration on the runs that finished, which would put the
-sum of CI's CPU times past its 120 minutes on two cores.
+same stop, and a 2 ns cap on the step ran the deck past 13.5 us with 23% more time points a
+microsecond. Under the same load the gear runs took 9 to 47% longer than the same runs under
+trapezoidal integration (commit eb3533c below), which would bring the sum of CI's CPU times to
+about its 120 minutes on two cores.
 
 Fix: the comparator held in precharge during reset, with trapezoidal integration at the default
 factor, the 1 TOhm shunt and the 100 pA current tolerance. In signoff sim of commit eb3533c every

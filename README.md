@@ -25,7 +25,8 @@ second integrator's virtual ground. The host decimates the stream.
 
 The comparator decides on the falling edge of CLK and its SR latch holds the decision. The
 register in ctrl takes it on the rising edge and drives both DACs and DOUT, so the loop delay is
-half a period whatever the comparator's own delay. A DAC edge moves the Cc plates between VSS and
+half a period whatever the comparator's own delay. While reset is asserted the comparator is held in
+precharge, so it never evaluates the shorted integrators. A DAC edge moves the Cc plates between VSS and
 VREF, which steps y2 by Cc/C2 = 0.1085 of the DAC swing at once.
 
 ## Pins and host rules
@@ -50,34 +51,34 @@ this synchroniser.
 ## Results
 
 The figures come from `signoff run signoff/godelta.toml` and `signoff run
-signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 249e29c with an
-empty HOME. Later commits change only documents, comments and the project's own lines of
-signoff/pending. Integrator 1 is simulated from its extracted layout (capacitance only) in every
-run, and every other block from its schematic with junction areas and estimated wire loads. No
-figure comes from the model yet. The run exited 0 with SIGNOFF OPEN for godelta (26 of 33 rows
-met, the other 7 not built) and SIGNOFF PASS for integrator1. It took 35 min 12 s on 8 cores and
-203.8 CPU minutes in all, while other simulations loaded the machine for its first 25 minutes.
+signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 494e52a with an
+empty HOME. Later commits change only documents. Integrator 1 is simulated from its extracted
+layout (capacitance only) in every run, and every other block from its schematic with junction
+areas and estimated wire loads. No figure comes from the model yet. The run exited 0 with SIGNOFF
+OPEN for godelta (27 of 34 items passed, the other 7 rows not built) and SIGNOFF PASS for integrator1. It
+took 35 min 47 s on an otherwise idle machine with 8 cores and 239.4 CPU minutes in all.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
 |---|---|---|---|
-| dc_fast_tt | ≤ 1 % FS | 0.049 / 0.024 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
-| dc_fast | ≤ 1 % FS | worst 0.226 % FS (ss_cold, +0.5 FS) | loop_fast |
-| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.000 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
-| range_change | ≤ 1 % FS | 0.012 % FS (tt, +0.5 FS) | loop_range |
-| supply_current | ≤ 1.8 mA | 0.677 mA (tt) | loop_fast |
-| offset_sigma (stretch) | ≤ 2 mV | not measured, because samples 6 and 13 stop in the solver; the sample standard deviation of the other 14 offsets is 1.17 mV | loop_fast |
-| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.823 / 0.833 / 0.816 (lowest of the three inputs) | loop_fast |
-| eld_step_slow | 0.6 to 1.4 | 0.937 (tt, +0.5 FS) | loop_slow |
-| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 21.5 mV (ss_cold, +0.5 FS) and 0.40 mV (tt, 0) | loop_fast |
-| reset_cm1, reset_cm2 | ≤ 50 mV | worst 21.8 mV and 8.0 mV (ss_cold) | loop_fast |
-| reset rows, slow range | as above | worst 3.8, 0.17, 17.6 and 4.7 mV (tt) | loop_slow |
+| dc_fast_tt | ≤ 1 % FS | 0.049 / 0.037 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
+| dc_fast | ≤ 1 % FS | worst 0.220 % FS (ss_cold, +0.5 FS) | loop_fast |
+| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.012 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
+| range_change | ≤ 1 % FS | 0.000 % FS (tt, +0.5 FS) | loop_range |
+| supply_current | ≤ 1.8 mA | 0.671 mA (tt) | loop_fast |
+| offset_sigma (stretch) | ≤ 2 mV | not measured, because sample 14 stops in the solver; the sample standard deviation of the other 15 offsets is 0.93 mV | loop_fast |
+| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.824 / 0.824 / 0.818 (lowest of the three inputs) | loop_fast |
+| eld_step_slow | 0.6 to 1.4 | 0.940 (tt, +0.5 FS) | loop_slow |
+| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 15.5 mV (ss_cold, +0.5 FS) and 0.62 mV (ss_cold, 0) | loop_fast |
+| reset_cm1, reset_cm2 | ≤ 50 mV | worst 20.7 mV and 20.9 mV (ss_cold) | loop_fast |
+| reset rows, slow range | as above | worst 4.2, 0.07, 18.3 and 16.1 mV (tt) | loop_slow |
 | ota1_gain (extracted) | ≥ 60 dB | 71.8 / 74.0 / 65.5 dB | ota1_loop |
 | integrator1_gain (extracted, block alone) | ≥ 60 dB | 68.9 / 71.0 / 62.4 dB | integrator1_ac |
-| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 70.3, 78.6 / 78.1, 85.1 / 60.1, 69.8° | ota1_loop |
-| ota1_cm_phase_margin (extracted) | ≥ 45° | 59.6 / 65.2 / 51.0° (lower range) | ota1_loop |
-| ota2_phase_margin | ≥ 55° | 83.0 / 92.5 / 72.3° (lower range) | ota2_loop |
-| ota2_cm_phase_margin | ≥ 45° | 61.7 / 66.3 / 54.8° (lower range) | ota2_loop |
-| comparator_delay | ≤ 2 ns | 0.986 ns (ss_cold) | comparator |
+| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 68.8, 76.7 / 76.3, 83.1 / 58.9, 68.2° | ota1_loop |
+| ota1_cm_phase_margin (extracted) | ≥ 45° | 70.3 / 75.0 / 62.8° (lower range) | ota1_loop |
+| ota2_phase_margin | ≥ 55° | 81.3 / 93.1 / 69.8° (lower range) | ota2_loop |
+| ota2_cm_phase_margin | ≥ 45° | 64.8 / 70.1 / 59.2° (lower range) | ota2_loop |
+| ota2_cm_phase_margin_hot | ≥ 45° | 64.7° (ss_cold at 125 C, lower range) | ota2_loop |
+| comparator_delay | ≤ 2 ns | 1.008 ns (ss_cold) | comparator |
 | comparator_decisions_hot | 0 errors | 0 (ff_hot at 1.08 V, 0.65 V common mode) | comparator |
 | bias_startup_current | ≥ 4 uA | 10.0 / 6.71 / 17.2 uA | startup |
 | bias_startup_time | ≤ 20 us | 0 us at every corner (inside 2% before VDD reaches 90%) | startup |
@@ -115,30 +116,32 @@ build/layout/integrator1.gds, `make layout-image` redraws doc/integrator1_layout
 A whole-loop run is the longest simulation: loop_fast is 352 clocks at 12.288 MHz from a supply
 ramp, loop_slow the same number at 3.072 MHz, and the step is capped at a sixteenth of the
 period in both. The table gives the user CPU time of single runs at +0.5 FS (-0.5 FS at ss_cold
-in the last column), each on one thread, from `signoff sim` or from hand runs of its decks with
+in the fourth), each on one thread, from `signoff sim` or from hand runs of its decks with
 its start-up file, while other runs shared the machine (load 3 to 5 on 8 cores, 8 to 11 in the
-last column). Loaded this way a run took about 40% longer than on a quiet machine, so the figures
+last two columns). Loaded this way a run took about 40% longer than on a quiet machine, so the figures
 are upper bounds.
 
-| Run | Schematic, reduced ctrl (6dab2f0) | Extracted integrator 1, repaired integrator 2 (6e3cc3b) | The same, gear at a truncation-error factor of 14 (6af2f7c) | Trapezoidal at the default factor (0378a53) |
-|---|---|---|---|---|
-| loop_fast, tt | 226 s | 622 s | 427 s | 349 s |
-| loop_fast, ss_cold | 209 s | | 462 s | 451 s |
-| loop_fast, ff_hot | 234 s | 690 s (scratch merge of the same circuits) | | 420 s |
-| loop_slow, tt | 236 s | | | |
-| loop_range, tt | 265 s | | | |
+| Run | Schematic, reduced ctrl (6dab2f0) | Extracted integrator 1, repaired integrator 2 (6e3cc3b) | The same, gear at a truncation-error factor of 14 (6af2f7c) | Trapezoidal at the default factor (0378a53) | Both common-mode repairs, comparator held in reset (eb3533c) |
+|---|---|---|---|---|---|
+| loop_fast, tt | 226 s | 622 s | 427 s | 349 s | 431 s |
+| loop_fast, ss_cold | 209 s | | 462 s | 451 s | |
+| loop_fast, ff_hot | 234 s | 690 s (scratch merge of the same circuits) | | 420 s | |
+| loop_slow, tt | 236 s | | | | |
+| loop_range, tt | 265 s | | | | |
 
 The plan allows about 4 CPU minutes a run and at most 5, and a sign-off holds 29 loop runs (9
-fast-range DC points, 16 mismatch samples, 3 slow-range points and the range change). The
-reduced ctrl met that on the schematic. The circuit repairs of the integrators, the bias and the
-comparator, and the extracted integrator 1 (196 MOS instances where its schematic has 115, 71 rppd
-bars, 420 unit capacitors and 2206 wire capacitors) brought a run to 350 to 460 s, so the 29 runs
-need about 3.3 CPU hours. The whole CI of 249e29c used 203.8 CPU minutes, which is 102 minutes on
-2 cores if they are kept busy, within the 120-minute limit. Its 35 minutes on 8 cores miss the
-30 that CI aims at, and the run time is listed in signoff/pending. Trapezoidal integration at the
-default factor took 88,600 Newton iterations at tt against 93,700 for gear at 14. A profile of a
-4 us run (perf) put 55% of the time in the PSP model's evaluation and 13% more in its maths
-library calls, so the time follows the number of MOS instances and Newton iterations.
+fast-range DC points, 16 mismatch samples, 3 slow-range points and the range change). The reduced
+ctrl met that on the schematic. The circuit repairs of the integrators, the bias and the
+comparator, and the extracted integrator 1 brought a run to 350 to 460 s. The extracted block has
+196 MOS instances where its schematic has 95, because the extraction writes one device for each of
+its 190 fingers, and it adds 71 rppd bars, 420 unit capacitors and 2206 wire capacitors. The whole
+CI of 494e52a used 239.4 CPU minutes, which is 119.7 minutes on 2 cores if they are kept busy,
+just within the 120-minute limit. Its 35 min 47 s on 8 cores miss the 30 minutes that CI aims at,
+and the run time is listed in signoff/pending. Trapezoidal integration at the default factor took
+87,900 Newton iterations at tt on eb3533c, against 93,700 for gear at 14 on 6af2f7c, and gear at
+the default factor ran 9 to 47% longer than trapezoidal integration under the same load. A
+profile of a 4 us run (perf) put 55% of the time in the PSP model's evaluation and 13% more in its
+maths library calls, so the time follows the number of MOS instances and Newton iterations.
 
 ## Files
 
