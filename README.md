@@ -25,9 +25,9 @@ second integrator's virtual ground. The host decimates the stream.
 
 The comparator decides on the falling edge of CLK and its SR latch holds the decision. The
 register in ctrl takes it on the rising edge and drives both DACs and DOUT, so the loop delay is
-half a period whatever the comparator's own delay. While reset is asserted the comparator is held in
-precharge, so it never evaluates the shorted integrators. A DAC edge moves the Cc plates between VSS and
-VREF, which steps y2 by Cc/C2 = 0.1085 of the DAC swing at once.
+half a period whatever the comparator's own delay. While reset is asserted the comparator is held
+in precharge, so it never evaluates the shorted integrators. A DAC edge moves the Cc plates
+between VSS and VREF, which steps y2 by Cc/C2 = 0.1085 of the DAC swing at once.
 
 ## Pins and host rules
 
