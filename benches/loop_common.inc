@@ -33,7 +33,7 @@ XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
 * SOLVER
 * The sparse solver runs through the ff_hot and ss_cold runs that stalled with the other solver.
 * Trapezoidal integration at the default truncation-error factor (doc/failures.rst). Gear at the
-* same factor stopped as often and took about 20% more CPU time. The 1 TOhm shunt on every node
+* same factor also stopped a corner run and ran 9 to 47% longer. The 1 TOhm shunt on every node
 * holds nodes that only leakage reaches, and 100 pA for a clock period is 8 uV on a 1 pF
 * capacitor.
 .option sparse method=trap reltol=1e-3 trtol=7 rshunt=1e12 abstol=1e-10

@@ -7,7 +7,7 @@
 * Reset is released just after a rising edge of CLK, while clkb is already low.
 XMclkn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; fast precharge edge, not timed
 XMrstn clkb reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static while converting
-XMrstp clkm reset vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; in series with XMclkp, twice its width
+XMrstp clkm reset vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; in series with XMclkp, both twice the former 2 um
 XMclkp clkb clk clkm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; the stack matches the former 2 um inverter, 0.1 ns rise into about 12 fF at ss_cold
 
 * STRONGARM LATCH
