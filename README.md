@@ -52,9 +52,9 @@ this synchroniser.
 
 The figures come from `signoff run signoff/godelta.toml` and `signoff run
 signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 494e52a with an
-empty HOME. Later commits change only documents and comments. Integrator 1 is simulated from its extracted
-layout (capacitance only) in every run, and every other block from its schematic with junction
-areas and estimated wire loads. No figure comes from the model yet. The run exited 0 with SIGNOFF
+empty HOME. Later commits change only documents and comments. Integrator 1 is simulated from its
+extracted layout (capacitance only) in every run, and every other block from its schematic with
+junction areas and estimated wire loads. No figure comes from the model yet. The run exited 0 with SIGNOFF
 OPEN for godelta (27 of 34 items passed, the other 7 rows not built) and SIGNOFF PASS for integrator1. It
 took 35 min 47 s on an otherwise idle machine with 8 cores and 239.4 CPU minutes in all.
 
