@@ -43,9 +43,11 @@ logic-reset: build/ctrl/ctrl.v $(VENV)/.done
 	$(PYTHON) scripts/logic_reset.py
 
 # MAIN JOB
-# The modulator at typical, fast range, half of full scale.
+# The modulator at typical, fast range, half of full scale. signoff sim also judges rows that are
+# still pending, so its own exit status is not the demo's: the bitstream of the run decides.
 demo: all
-	$(SIGNOFF) sim $(CONFIG) loop_fast --corner tt --at dc_input=0.5 --samples 0
+	-$(SIGNOFF) sim $(CONFIG) loop_fast --corner tt --at dc_input=0.5 --samples 0 --out build/demo
+	$(PYTHON) scripts/demo.py build/demo
 
 # TESTS
 unit: all

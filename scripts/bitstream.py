@@ -158,7 +158,7 @@ def measure(path):
     figures = {
         "mean": mean,
         "mean_error_pct": abs(mean - dc_input) * 100,
-        "offset_mv": mean * FULL_SCALE_MV,
+        "offset_mv": (mean - dc_input) * FULL_SCALE_MV,
         "supply_ma": supply * 1e3,
         "bits_read": len(bits),
     }

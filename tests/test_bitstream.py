@@ -93,7 +93,15 @@ def test_whole_record(tmp_path, fraction):
     assert figures["mean"] == pytest.approx(fraction, abs=0.002)
     assert figures["mean_error_pct"] < 0.2
     assert figures["supply_ma"] == pytest.approx(0.5, rel=1e-3)
-    assert figures["offset_mv"] == pytest.approx(600 * figures["mean"])
+    assert figures["offset_mv"] == pytest.approx(600 * (figures["mean"] - fraction))
+
+
+@pytest.mark.parametrize("dc_input, fraction", [(0.5, 0.45), (-0.5, -0.45), (0.0, 0.05)])
+def test_offset_is_the_mean_error_in_millivolts(tmp_path, dc_input, fraction):
+    path = tmp_path / "loop.txt"
+    write(path, transient(stream(fraction, 330)), dc_input)
+    expected = (fraction - dc_input) * 600
+    assert bitstream.measure(str(path))["offset_mv"] == pytest.approx(expected, abs=1.5)
 
 
 def test_sign_error_is_caught(tmp_path):
@@ -184,3 +192,19 @@ def test_main_prints_figures_and_fails_cleanly(tmp_path, capsys):
     assert bitstream.main(["bitstream.py", str(path)]) == 0
     assert "mean_error_pct = " in capsys.readouterr().out
     assert bitstream.main(["bitstream.py", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_demo_verdict(tmp_path):
+    import demo
+
+    run = tmp_path / "run" / "spec" / "loop_fast" / "tt"
+    run.mkdir(parents=True)
+    assert demo.main(["demo.py", str(tmp_path / "run")]) == 1
+    write(run / "loop.txt", transient(stream(0.5, 330)), 0.5)
+    assert demo.main(["demo.py", str(tmp_path / "run")]) == 0
+    write(run / "loop.txt", transient(stream(0.45, 330)), 0.5)
+    assert demo.main(["demo.py", str(tmp_path / "run")]) == 1
+    other = tmp_path / "run" / "spec" / "loop_fast" / "ss_cold"
+    other.mkdir()
+    write(other / "loop.txt", transient(stream(0.5, 330)), 0.5)
+    assert demo.main(["demo.py", str(tmp_path / "run")]) == 1
