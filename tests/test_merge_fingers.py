@@ -1,0 +1,46 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path("tests/cases/merge_fingers")
+
+
+def merge(case, output):
+    return subprocess.run(
+        [sys.executable, "scripts/merge_fingers.py", str(CASES / case), "-o", str(output)],
+        cwd=ROOT, capture_output=True, text=True)
+
+
+def test_known_answer(tmp_path):
+    output = tmp_path / "fingers.spice"
+    result = merge("fingers.spice", output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (ROOT / CASES / "fingers_merged.spice").read_text()
+    assert "11 MOS instances merged into 7" in result.stdout
+
+
+def test_swapped_finger_sums_by_net(tmp_path):
+    output = tmp_path / "fingers.spice"
+    merge("fingers.spice", output)
+    lines = [line for line in output.read_text().splitlines() if line.startswith("X0 ")]
+
+    # Drain 1p + 6p + 11p and source 3p + 5p + 16p over three copies
+    assert lines == ["X0 nd g ns vdd sg13_lv_pmos ad=6p pd=4u as=8p ps=5u w=2u l=1u "
+                     "pre_layout=0 ng=1 m=3"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.spice", "garbled.spice:3: expected name=value, found 'as='"),
+    ("missing_parameter.spice", "missing_parameter.spice:4: X1 has no ps"),
+    ("unknown_element.spice", "unknown_element.spice:4: unknown element 'M1'"),
+    ("three_nets.spice", "three_nets.spice:3: X0 is a MOS with 3 nets, not 4"),
+])
+def test_bad_netlist_fails(tmp_path, case, message):
+    output = tmp_path / "merged.spice"
+    result = merge(case, output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
