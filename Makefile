@@ -10,9 +10,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CTRL_PORTS := clk rst_n decision bit bitb dout reset vdd vss
 
-.PHONY: all ctrl layout layout-image logic-reset unit test signoff demo crossings crossings-blocks crossings-loop crossing-runs clean
+.PHONY: all ctrl layout extracted layout-image logic-reset unit test signoff demo crossings crossings-blocks crossings-loop crossing-runs clean
 
-all: ctrl layout
+all: ctrl layout extracted
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: requirements.txt
@@ -35,6 +35,13 @@ build/circuits/ctrl.spice: build/ctrl/ctrl.v scripts/verilog_to_spice.py $(VENV)
 # The script runs every time, since it is quick and a copy of the project may hold an older GDS.
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/layout_integrator1.py
+
+# Integrator 1 as the benches simulate it, with the fingers of each device merged. LVS reads
+# Magic's own netlist.
+extracted: layout $(VENV)/.done
+	$(SIGNOFF) extract -D merged_netlist= signoff/integrator1.toml integrator1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice \
+		-o build/extracted/integrator1_merged.spice
 
 layout-image: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/plot_integrator1.py
