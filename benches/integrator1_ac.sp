@@ -22,12 +22,14 @@ Rinp inp_src inp 50
 Vinn inn_src 0 0.3 ac 0.5 180
 Rinn inn_src inn 50
 
-* DUT AND BIAS
-* The bias cell is read as a plain file, since it has no layout of its own. Its second output
-* sinks its 10 uA from VDD, since integrator 2 is not here.
+* DUT, BIAS AND BANK DECODER
+* The bias cell and the bank decoder are read as plain files, since they have no layout of their
+* own. The bias cell's second output sinks its 10 uA from VDD, since integrator 2 is not here.
 .include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/bank_decoder.spice
 XBIAS vdd 0 vref ib1 vdd vcm1 vcm2 bias
-XINT1 inp inn res res vgp vgn outp outn outp outn fast t0 t1 t2 t3 reset vcm1 ib1 vdd 0 integrator1
+XDEC fast t0 t1 t2 t3 fastb t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vdd 0 bank_decoder
+XINT1 inp inn res res vgp vgn outp outn outp outn fast fastb t0 t1 t2 t3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm1 ib1 vdd 0 integrator1
 
 * RESISTOR DAC, BOTH RESISTORS OF EACH SIDE
 XRDAP vref vgp 0 rppd w=1u l=386.65u

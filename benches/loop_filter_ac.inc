@@ -29,11 +29,12 @@ Rinn inn_src inn 50
 
 * LOOP FILTER
 XBIAS vdd 0 vref ib1 ib2 vcm1 vcm2 bias
-XINT1 inp inn o2n o2p vg1p vg1n o1p o1n f1p f1n fast t0 t1 t2 t3 reset vcm1 ib1 vdd 0 integrator1
-XINT2 o1p o1n vg2p vg2n o2p o2n f2p f2n fast t0 t1 t2 t3 reset vcm2 ib2 vdd 0 integrator2
+XDEC fast t0 t1 t2 t3 fastb t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vdd 0 bank_decoder
+XINT1 inp inn o2n o2p vg1p vg1n o1p o1n f1p f1n fast fastb t0 t1 t2 t3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm1 ib1 vdd 0 integrator1
+XINT2 o1p o1n vg2p vg2n o2p o2n f2p f2n fast fastb t0 t1 t2 t3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm2 ib2 vdd 0 integrator2
 XCMP o2p o2n clk reset q qb vdd 0 comparator
 XDAC bit bitb vref vg1p vg1n vg2p vg2n vdd 0 dac_nrz
-XELD bit bitb vref vg2p vg2n fast t0 t1 t2 t3 vdd 0 dac_eld
+XELD bit bitb vref vg2p vg2n fast fastb t0 t1 t2 t3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vdd 0 dac_eld
 
 * PROBES BETWEEN OUT AND FB
 Vprobe1p f1p o1p dc 0 ac 0

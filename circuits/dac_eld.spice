@@ -1,8 +1,3 @@
-.subckt de_inv a y vdd vss
-XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends de_inv
-
 .subckt de_buf a y vdd vss
 XMP1 ab a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN1 ab a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -10,19 +5,12 @@ XMP2 y ab vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8
 XMN2 y ab vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends de_buf
 
-.subckt de_nor2 a b y vdd vss
-XMPA m a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPB y b m vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends de_nor2
-
 * SLICE DRIVER
 * A NOR gate on VREF, so the plate swings exactly from VSS to VREF. Its PMOS pair has only 0.6 V
 * of gate drive and runs in weak inversion at ss_cold, where it charges the plate at a nearly
 * constant current. At about 0.07 um per fF of slice the plate is within 5% of VREF 9 ns after
 * the clock edge there.
-.subckt de_drive drv data eb vref vss wp=1u ng=1 wn=0.5u
+.subckt de_drive drv data eb m vref vss wp=1u ng=1 wn=0.5u
 XMPA m eb vref vref sg13_lv_pmos w={wp} l=0.13u ng={ng} as={wp/ng*(ng>1 ? 0.68u+(ng-2)*0.19u : 0.34u)} ad={ng>1 ? wp*0.19u : wp*0.34u} ps={ng>1 ? 2*(wp/ng*(1+ng/2)+0.68u+(ng-2)*0.19u) : 2*wp+0.68u} pd={ng>1 ? wp+ng*0.38u : 2*wp+0.68u}
 XMPB drv data m vref sg13_lv_pmos w={wp} l=0.13u ng={ng} as={wp/ng*(ng>1 ? 0.68u+(ng-2)*0.19u : 0.34u)} ad={ng>1 ? wp*0.19u : wp*0.34u} ps={ng>1 ? 2*(wp/ng*(1+ng/2)+0.68u+(ng-2)*0.19u) : 2*wp+0.68u} pd={ng>1 ? wp+ng*0.38u : 2*wp+0.68u}
 XMNA drv eb vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
@@ -31,9 +19,12 @@ XMNB drv data vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34
 
 * SWITCHED SLICE
 * The series switch takes a disabled slice off vg2, where it would slow OTA 2 in the fast range.
-* Its plate then sits at VSS on both sides, so nothing floats and no charge is kept.
+* Its plate then sits at VSS on both sides, so nothing floats and no charge is kept. In a disabled
+* slice both PMOS of the driver are off whenever data is high, so XMZ ties the node between them to
+* VSS. The eb-gated PMOS is then off, so the tie carries no current.
 .subckt de_slice vg data en eb vref vss w=5u wp=1u ng=1 wn=0.5u wsw=1u
-XD drv data eb vref vss de_drive wp={wp} ng={ng} wn={wn}
+XD drv data eb m vref vss de_drive wp={wp} ng={ng} wn={wn}
+XMZ m eb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; as small as the plate tie, it only holds a node
 XC top drv cap_cmim w={w} l={w}
 XMS top en vg vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+0.68e-6} pd={2*wsw+0.68e-6}
 XMT top eb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -42,7 +33,7 @@ XMT top eb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * CC BANK, ONE SIDE
 * Same slicing as the C2 bank, so k0 = Cc/C2 = 0.1085 holds at every trim code and range.
 .subckt de_bank vg data fast fastb t0 t1 t2 t3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vref vss
-XDF drvf data vss vref vss de_drive wp=10u ng=2
+XDF drvf data vss mf vref vss de_drive wp=10u ng=2
 XCF vg drvf cap_cmim w=9.62u l=9.62u                                                           ; fast slice, 0.140 pF, always in
 XSF0 vg data t0 t0b vref vss de_slice w=1.83u wp=0.5u wsw=0.5u                             ; 5.3 fF
 XSF1 vg data t1 t1b vref vss de_slice w=2.61u wp=1u wsw=0.5u                               ; 10.7 fF
@@ -55,22 +46,7 @@ XSS2 vg data s2 s2b vref vss de_slice w=6.47u wp=4.5u wsw=1u                    
 XSS3 vg data s3 s3b vref vss de_slice w=9.18u wp=9u ng=2 wsw=2u                            ; 128 fF
 .ends de_bank
 
-.subckt dac_eld bit bitb vref vg2p vg2n fast trim0 trim1 trim2 trim3 vdd vss
-
-* SLICE ENABLES
-XIF fast fastb vdd vss de_inv
-XIT0 trim0 t0b vdd vss de_inv
-XIT1 trim1 t1b vdd vss de_inv
-XIT2 trim2 t2b vdd vss de_inv
-XIT3 trim3 t3b vdd vss de_inv
-XNS0 t0b fast s0 vdd vss de_nor2
-XNS1 t1b fast s1 vdd vss de_nor2
-XNS2 t2b fast s2 vdd vss de_nor2
-XNS3 t3b fast s3 vdd vss de_nor2
-XIS0 s0 s0b vdd vss de_inv
-XIS1 s1 s1b vdd vss de_inv
-XIS2 s2 s2b vdd vss de_inv
-XIS3 s3 s3b vdd vss de_inv
+.subckt dac_eld bit bitb vref vg2p vg2n fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vdd vss
 
 * DATA BUFFERS
 * The drivers load a data line with about 60 um of gate, which the register in ctrl cannot drive

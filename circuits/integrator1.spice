@@ -120,18 +120,6 @@ XMS top en vg vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34e-6} ad={wsw*0.3
 XMT top enb fb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends i1_switch
 
-.subckt i1_inv a y vdd vss
-XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends i1_inv
-
-.subckt i1_nor2 a b y vdd vss
-XMPA m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPB y b m vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends i1_nor2
-
 * C1 BANK, ONE SIDE
 * Each range share is 0.79 of nominal plus binary trim steps of 3%, so code 7 is nominal. In
 * units: the fast range has 26 + 1, 2, 4, 8 and the slow range adds 78 + 3, 6, 12, 24, which
@@ -158,7 +146,7 @@ XSS2 s2t vg fb s2 s2b vss i1_switch wsw=3u
 XSS3 s3t vg fb s3 s3b vss i1_switch wsw=6u
 .ends i1_bank
 
-.subckt integrator1 inp inn resp resn vgp vgn outp outn fbp fbn fast trim0 trim1 trim2 trim3 reset vcm ibias vdd vss
+.subckt integrator1 inp inn resp resn vgp vgn outp outn fbp fbn fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm ibias vdd vss
 XOTA vgp vgn outp outn fbp fbn vcm ibias vdd vss ota1
 
 * INPUT RESISTORS
@@ -220,21 +208,6 @@ XRTVN13 vn12 vn13 vss rppd w=0.5u l=45.95u
 XRTVN14 vn13 vn14 vss rppd w=0.5u l=45.95u
 XRTVN15 vn14 vn15 vss rppd w=0.5u l=45.95u
 XRTVN16 vn15 vgn vss rppd w=0.5u l=45.95u
-
-* BANK ENABLES
-XIF fast fastb vdd vss i1_inv
-XIT0 trim0 t0b vdd vss i1_inv
-XIT1 trim1 t1b vdd vss i1_inv
-XIT2 trim2 t2b vdd vss i1_inv
-XIT3 trim3 t3b vdd vss i1_inv
-XNS0 t0b fast s0 vdd vss i1_nor2
-XNS1 t1b fast s1 vdd vss i1_nor2
-XNS2 t2b fast s2 vdd vss i1_nor2
-XNS3 t3b fast s3 vdd vss i1_nor2
-XIS0 s0 s0b vdd vss i1_inv
-XIS1 s1 s1b vdd vss i1_inv
-XIS2 s2 s2b vdd vss i1_inv
-XIS3 s3 s3b vdd vss i1_inv
 
 * C1 BANKS
 XBP vgp fbp fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vss i1_bank

@@ -85,13 +85,6 @@ XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends i2_inv
 
-.subckt i2_nor2 a b y vdd vss
-XMPA m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPB y b m vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends i2_nor2
-
 * C2 BANK, ONE SIDE
 * Each slice is 0.79 of its range share plus binary trim steps of 3%, so code 7 is nominal.
 .subckt i2_bank vg fb fast fastb t0 t1 t2 t3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vss
@@ -108,27 +101,12 @@ XSS3 vg fb s3 s3b vss i2_slice w=27.88u wsw=2u                                  
 XCW fb vss cparasitic c=50f                                                                     ; bank wiring and bottom plates
 .ends i2_bank
 
-.subckt integrator2 inp inn vgp vgn outp outn fbp fbn fast trim0 trim1 trim2 trim3 reset vcm ibias vdd vss
+.subckt integrator2 inp inn vgp vgn outp outn fbp fbn fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm ibias vdd vss
 XOTA vgp vgn outp outn fbp fbn vcm reset ibias vdd vss ota2
 
 * INPUT RESISTORS
 XRIP inp vgp vss rppd w=1u l=386.65u                                                           ; R2, 100 kOhm
 XRIN inn vgn vss rppd w=1u l=386.65u
-
-* BANK ENABLES
-XIF fast fastb vdd vss i2_inv
-XIT0 trim0 t0b vdd vss i2_inv
-XIT1 trim1 t1b vdd vss i2_inv
-XIT2 trim2 t2b vdd vss i2_inv
-XIT3 trim3 t3b vdd vss i2_inv
-XNS0 t0b fast s0 vdd vss i2_nor2
-XNS1 t1b fast s1 vdd vss i2_nor2
-XNS2 t2b fast s2 vdd vss i2_nor2
-XNS3 t3b fast s3 vdd vss i2_nor2
-XIS0 s0 s0b vdd vss i2_inv
-XIS1 s1 s1b vdd vss i2_inv
-XIS2 s2 s2b vdd vss i2_inv
-XIS3 s3 s3b vdd vss i2_inv
 
 * C2 BANKS
 XBP vgp fbp fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vss i2_bank

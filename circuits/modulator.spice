@@ -2,18 +2,21 @@
 
 XBIAS vdd vss vref ib1 ib2 vcm1 vcm2 bias
 
+* BANK DECODER
+* RANGE and TRIM are static pins, changed only while RST_N is low. One decoder drives the C1, C2
+* and Cc banks.
+XDEC range trim0 trim1 trim2 trim3 fastb t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vdd vss bank_decoder
+
 * LOOP FILTER
 * The resonator takes OTA 2's outputs crossed, which closes it with negative feedback.
-XINT1 inp inn o2n o2p vg1p vg1n o1p o1n o1p o1n range trim0 trim1 trim2 trim3 reset vcm1 ib1 vdd vss integrator1
-XINT2 o1p o1n vg2p vg2n o2p o2n o2p o2n range trim0 trim1 trim2 trim3 reset vcm2 ib2 vdd vss integrator2
+XINT1 inp inn o2n o2p vg1p vg1n o1p o1n o1p o1n range fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm1 ib1 vdd vss integrator1
+XINT2 o1p o1n vg2p vg2n o2p o2n o2p o2n range fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm2 ib2 vdd vss integrator2
 
 * QUANTIZER AND FEEDBACK
-* RANGE and TRIM are static pins, changed only while RST_N is low, and drive the bank
-* decoders of both integrators and the Cc DAC directly.
 XCMP o2p o2n clk reset decision decisionb vdd vss comparator
 XCTRL clk rst_n decision bit bitb dout reset vdd vss ctrl
 XDAC bit bitb vref vg1p vg1n vg2p vg2n vdd vss dac_nrz
-XELD bit bitb vref vg2p vg2n range trim0 trim1 trim2 trim3 vdd vss dac_eld
+XELD bit bitb vref vg2p vg2n range fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b vdd vss dac_eld
 
 * WIRE LOADS
 XWO1P o1p vss cparasitic c=25f

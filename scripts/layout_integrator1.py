@@ -15,9 +15,7 @@ MOS = {  # name: (w, l, ng); a device drawn in pieces gets the same w and ng in 
     "XMP2A": (64000, 2000, 8), "XMP2B": (64000, 2000, 8),  # two pieces each
     "XMET": (16000, 1000, 2), "XME1": (20000, 500, 2), "XME2": (20000, 500, 2),
     "XMD1": (16000, 4000, 4), "XMD2": (16000, 4000, 4),
-    "XMRO": (20000, 130, 4), "XMRV": (10000, 130, 2),
-    "INVP": (1000, 130, 1), "INVN": (500, 130, 1), "NORP": (2000, 130, 1), "NORN": (500, 130, 1),
-    "TIE": (500, 130, 1),
+    "XMRO": (20000, 130, 4), "XMRV": (10000, 130, 2), "TIE": (500, 130, 1),
 }
 SWITCH = {"f0": 500, "f1": 500, "f2": 1000, "f3": 2000, "sl": 20000, "s0": 1000, "s1": 1500, "s2": 3000, "s3": 6000}
 RES = {  # name: (w, l, bars)
@@ -51,7 +49,8 @@ VIAS = {
 }
 TRACK = 900
 SPINE = 1500
-PORTS = "inp inn resp resn vgp vgn outp outn fbp fbn fast trim0 trim1 trim2 trim3 reset vcm ibias vdd vss".split()
+PORTS = ("inp inn resp resn vgp vgn outp outn fbp fbn fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b "
+         "s0 s1 s2 s3 s0b s1b s2b s3b reset vcm ibias vdd vss").split()
 
 
 def um(value):
@@ -264,18 +263,11 @@ def nmos_row():
         device("XM2A", "outn", "d1a", "vss"), device("XM2B", "outp", "d1b", "vss"),
         device("XMRO", "outp", "reset", "outn"), device("XMRV", "vgp", "reset", "vgn"),
     ]
-    items += [device("INVN", "fastb", "fast", "vss")]
-    for k in range(4):
-        items += [
-            device("INVN", f"t{k}b", f"trim{k}", "vss"),
-            device("NORN", f"s{k}", f"t{k}b", "vss"), device("NORN", f"s{k}", "fast", "vss"),
-            device("INVN", f"s{k}b", f"s{k}", "vss"),
-        ]
     return items
 
 
 def pmos_row():
-    items = [
+    return [
         device("XMB", "ibias", "ibias", "vdd"), device("XMBN", "vbn", "ibias", "vdd"),
         device("XMBC", "vbc", "ibias", "vdd"), device("XMT", "tail", "ibias", "vdd"),
         device("XM1A", "d1a", "vgp", "tail"), device("XM1B", "d1b", "vgn", "tail"),
@@ -284,15 +276,7 @@ def pmos_row():
         device("XME1", "cmc", "cms", "etail"), device("XME2", "cmd", "vcm", "etail"),
         device("XMP2A", "outn", "ibias", "vdd"), device("XMP2B", "outp", "ibias", "vdd"),
         device("XMP2B", "outp", "ibias", "vdd"), device("XMP2A", "outn", "ibias", "vdd"),
-        device("INVP", "fastb", "fast", "vdd"),
     ]
-    for k in range(4):
-        items += [
-            device("INVP", f"t{k}b", f"trim{k}", "vdd"),
-            device("NORP", f"m{k}", f"t{k}b", "vdd"), device("NORP", f"s{k}", "fast", f"m{k}"),
-            device("INVP", f"s{k}b", f"s{k}", "vdd"),
-        ]
-    return items
 
 
 def switch_row():
