@@ -1,4 +1,5 @@
-* Both integrators with their banks, both DACs, the bias cell and the comparator as the load.
+* Both integrators with their banks, the bank decoder, both DACs, the bias cell and the comparator
+* as the load.
 * Both steering inputs of the DACs are held high, which opens every resistor-DAC switch and
 * drives every Cc plate to VSS. No static DAC current then needs a servo, and the resistors and
 * switch capacitance stay at the virtual grounds. Only their 100 kOhm paths to AC ground are
