@@ -5,7 +5,8 @@ XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 
 * SLOW TRIM ENABLE
 * sb passes tb in the slow range and is pulled up in the fast range, so s = trim and not fast.
-* Every node is driven in every state, where a NOR2's series node floats with both inputs high.
+* This takes the place of a NOR2, whose series node floats with both inputs high, and leaves no
+* node undriven in any state.
 .subckt bd_slow_enable tb fast fastb s sb vdd vss
 XMTN tb fastb sb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; pass gate, low side, as the inverter NMOS
 XMTP tb fast sb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; pass gate, high side, as the inverter PMOS
