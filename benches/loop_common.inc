@@ -24,7 +24,9 @@ Vt2 t2 0 {vdd}
 Vt3 t3 0 0
 
 * CLOCK, RESET AND RANGE THROUGH 50 OHM
+* The clock pin carries its pad and wiring, about 0.2 pF.
 Rclk clk_src clk 50
+Cpad clk 0 0.22p
 Rrst rst_src rst_n 50
 Rrange range_src range 50
 
