@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by reading it against the specification and working
 concrete cases by hand and with a behavioural model of the loop. A second reading of the plan
 later added the cases S1 to S3. After the first build, ctrl lost its mode logic and the loop decks
-moved from KLU to the sparse solver, and that change was reviewed in the same way (C1 to C4). The table keeps each case that held, the fix, and the test or run
+moved from KLU to the sparse solver, and that change was reviewed in the same way (C1 to C4).
+The corners-and-layout build was then measured and read against its plan (D1 to D8). The table keeps each case that held, the fix, and the test or run
 that covers it. "Later" marks a cover that needs a part not built yet. Those parts are listed in
 signoff/pending.
 
@@ -152,3 +153,58 @@ signoff/pending.
      - One loop run starts in the slow range, changes RANGE and the clock while RST_N is low, and
        takes a DC mean after release.
      - range_change (loop_range at tt).
+   * - D1
+     - 29 loop runs at about 430 CPU s each took CI to 30.9 to 35.8 minutes on 8 cores, against
+       30, and a global 1 fC charge tolerance would have added 37%.
+     - Serious
+     - No global tolerance change. Integrator 1's extracted fingers are merged, the three bank
+       decoders became one, and the budget is set on ss_cold.
+     - The CPU times and the CI time in the README.
+   * - D2
+     - Bringing OTA 1 to its noise budget takes about twice the area in its input pair and loads,
+       which endangers ota1_phase_margin (58.9° against 55° at ff_hot).
+     - Serious
+     - The pair grows in width at L = 2 um, Cm, Rz and the second stage are retuned, and every
+       ota1 and integrator1 row is rerun on the extracted block.
+     - Later: input_noise_slow with the ota1 and integrator1 rows.
+   * - D3
+     - One loop run in 29 stopped with a timestep too small, and every change moved the stops. A
+       tolerance change that ran the stopping decks through was no diagnosis, and some nodes were
+       held only by leakage.
+     - Serious
+     - No node is held by leakage alone (shared bank decoder, ties in the Cc drivers and the
+       comparator). The clock is buffered inside the modulator, and the benches give the clock pin
+       its pad capacitance. Every loop run must finish at the default charge tolerance.
+     - All 29 loop runs in CI. 27 finish, sample 14 and offset_sigma's 16 samples among them, and
+       the two that stop (loop_fast at ss_cold, 0 and +0.5 FS) stand in signoff/pending.
+   * - D4
+     - A noise bench with its DAC resistors returned to VREF and VSS linearises an operating point
+       with the virtual ground at 0.467 or 0.200 V.
+     - Serious
+     - Each DAC resistor returns to 0.3 V, and the outputs' DC state is held near zero.
+     - Later: input_noise at the three corners.
+   * - D5
+     - Merging fingers to ng = n drops (n-1)/n of the outer fringe capacitance that the kit's card
+       divides by ng, 14% of a 100 um / 2 um PMOS's drain capacitance.
+     - Serious
+     - One instance with ng=1 and m equal to the finger count, junction areas summed by net and
+       divided by m. Fingers of unequal length or width stay apart.
+     - tests/test_merge_fingers.py, and ota1_loop and integrator1_ac on both netlists
+       (doc/merged_netlist.rst).
+   * - D6
+     - Resistor noise is worst at high-resistance passives and 125 °C, and in 96 kHz the resistors
+       alone put the fast-range stretch row out of reach.
+     - Minor
+     - OTA 1's share is budgeted at that crossing. The stretch row gates nothing.
+     - Later: input_noise at the crossing.
+   * - D7
+     - The pending list divided integrator1_ac's OTA noise by the loop's noise gain, where that
+       bench's is 3.26.
+     - Minor
+     - OTA 1's own noise there is 0.073e-9 V², as signoff/pending now says.
+     - Later: input_noise.
+   * - D8
+     - loop_fast printed offset_mv as the mean times full scale, 300 mV at +0.5 FS.
+     - Minor
+     - offset_mv is the mean's error times full scale.
+     - tests/test_bitstream.py, with inputs of -0.5, 0 and +0.5 FS.

@@ -637,3 +637,111 @@ fallback. No guess or option went into the bench, because none made the operatin
 and the sensitivity that remains sits in integrator 1's slow-range state. A change to the
 circuits or the deck can bring the fallback back, and loopgain.py's check on the output offset
 (20 mV) would not catch an offset of 13 mV like the one above.
+
+Nodes held only by leakage
+--------------------------
+
+Several nodes had no driven path in some static state. Each bank decoder's NOR2 series node
+floated whenever both inputs were high (s3 in the fast range at code 7, for example). A disabled
+Cc slice's driver left the node between its two PMOS floating whenever data was high. The
+comparator's tail floated in precharge for the whole of reset, its clock-gate stack node floated in
+reset with CLK stopped high, and the SR latch's stack nodes floated after each decision. Operating
+points of the whole modulator with 1 TOhm and 1 GOhm shunts on every node moved these nodes by up
+to 1.1 V.
+
+Fix: one shared bank decoder built from pass-gate AND stages, which drives the C1, C2 and Cc banks
+(30 MOS in place of the 102 of three decoders), an NMOS tie gated by eb on the stack node of every
+Cc driver that can be disabled, and in the comparator a precharge PMOS on the tail, an NMOS gated
+by reset on the clock-gate stack node and NMOS ties gated by set and rst on the latch's stack
+nodes. None of the ties draws static current. The same shunt probe then found no such node outside
+ctrl's kit flip-flops, which are listed in signoff/pending. The comparator's delay at ss_cold went
+from 1.008 to 1.051 ns (limit 2 ns) and its common-mode kickback from 13.2 to 19.6 mV there.
+
+Mismatch sample 14 stopped after a decision
+-------------------------------------------
+
+We reran signoff's own deck of mismatch sample 14 (loop_fast, tt, 0 FS, commit 8f2d967) by hand.
+It stopped at 20.9966 us with a timestep too small, as in the sign-off, and its log held 68
+warnings that an rppd node passed its vmax. The warnings name every resistor of dac_nrz and dozens
+of integrator 1's extracted bars, so Newton's iterate ran away across the whole network at once
+rather than at one weak node. Sample 1 and the tt +0.5 FS deck of the same commit ran through.
+The same sample 14 deck ran through under gear, and also with the clock buffered inside the
+modulator (two inverters) and 0.22 pF of pad capacitance on the clock pin, with no vmax warning.
+
+A second rerun of the same deck recorded every Newton iterate at the kit's OSDI models (a
+wrapper of the compiled models, outside the project). Of 18,057 step attempts, 626 had an iterate
+more than 1 V beyond the rails (17.3 V at worst) and 12 reached NaN. The excursions sat in ctrl's
+output register (243), its synchroniser flip-flop (175) and the comparator (171), 0.4 to 0.6 ns
+after a clock edge. The trapezoidal rule starts each step from the node's last slope, which on a
+node that is still switching lands beyond the rails, and the PSP model does not limit the update.
+Once an iterate overflows, every smaller step is tried from it, so the run collapses. Under gear
+that deck ran through, but gear on the same circuits stopped loop_fast at ss_cold and -0.5 FS at
+12.74 us, as it had on commit 25b0a61.
+
+The clock pin also had 50 Ohm against about 70 fF, a time constant of a few picoseconds, which the
+comparator's clock gate and ctrl's flip-flops kicked when their drains switched. We buffered the
+clock inside the modulator (two inverters, so the polarity is kept and both edges move by about
+0.1 ns) and gave the loop benches' clock pin 0.22 pF of pad and wiring capacitance. With that, the
+leakage ties and the shared decoder (commit 9b94060), CI finished 27 of the 29 loop runs, sample 14
+among them, and loop_fast at ss_cold stopped at 0 FS (12.53 us) and +0.5 FS (9.20 us), each about
+1.2 ns after a falling clock edge while the comparator decided, node clk. The runaway of unlimited
+Newton updates on switching nodes is not mended, so those rows stand in signoff/pending.
+
+Whole-loop CPU time with the extracted integrator 1
+---------------------------------------------------
+
+The extracted integrator 1 had 196 MOS instances, one a finger, where its schematic had 95, and
+with it a loop_fast run took about 430 CPU s at tt at a load of 8 (commit eb3533c), against a plan
+of at most 300. The whole CI took 35 min 47 s on 8 cores. Three savings were made:
+
+- The fingers of each extracted device are merged into one instance with m equal to the finger
+  count (doc/merged_netlist.rst). On 6 us of loop_fast at tt it took 53.8 CPU s against 66.3 s for
+  Magic's netlist, run side by side, and loop_fast at +0.5 FS then took 300 / 361 / 311 CPU s at
+  tt / ss_cold / ff_hot with three runs at once (signoff sim on commit cf3e0cb).
+- The three bank decoders became one (see above), which takes the loop from 601 to 551 MOS
+  instances as Magic extracts integrator 1, and with the merge integrator 1 holds 61.
+- The clock buffer adds four MOS.
+
+Before these savings, single loop runs at +0.5 FS (-0.5 FS at ss_cold in the fourth column) took
+the user CPU times below, from signoff sim or hand runs of its decks, while other runs shared the
+machine (load 3 to 5 on 8 cores, 8 to 11 in the last two columns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Schematic, reduced ctrl (6dab2f0)
+     - Extracted integrator 1, repaired integrator 2 (6e3cc3b)
+     - The same, gear at a truncation-error factor of 14 (6af2f7c)
+     - Trapezoidal at the default factor (0378a53)
+     - Both common-mode repairs, comparator held in reset (eb3533c)
+   * - loop_fast, tt
+     - 226 s
+     - 622 s
+     - 427 s
+     - 349 s
+     - 431 s
+   * - loop_fast, ss_cold
+     - 209 s
+     -
+     - 462 s
+     - 451 s
+     -
+   * - loop_fast, ff_hot
+     - 234 s
+     - 690 s (scratch merge of the same circuits)
+     -
+     - 420 s
+     -
+   * - loop_slow, tt
+     - 236 s
+     -
+     -
+     -
+     -
+   * - loop_range, tt
+     - 265 s
+     -
+     -
+     -
+     -

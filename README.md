@@ -42,10 +42,12 @@ between VSS and VREF, which steps y2 by Cc/C2 = 0.1085 of the DAC swing at once.
 | RST_N | input | active low, clears the output register and shorts both integrators |
 | DOUT | output | bitstream, changes after the rising edge of CLK and is read on the falling edge |
 
-RANGE and TRIM are static pins that drive the bank decoders directly. The host changes RANGE,
+RANGE and TRIM are static pins that drive one bank decoder, which switches the C1, C2 and Cc
+banks together. The host changes RANGE,
 TRIM and the clock frequency only while RST_N is low, because the wrong clock for the range makes
 the loop limit-cycle. Reset is asserted at once when RST_N falls and released on the second rising
-edge of CLK after RST_N rises. ctrl contains only the output register and the two flip-flops of
+edge of CLK after RST_N rises. CLK is buffered inside the macro, so its pin is one small gate.
+ctrl contains only the output register and the two flip-flops of
 this synchroniser.
 
 ## Results
@@ -102,57 +104,36 @@ packages (numpy, pytest) are installed by make into build/venv from requirements
 Two commands do all the set-up on a fresh machine:
 
 ```
-make demo     # the modulator at typical, fast range, +0.5 of full scale: prints the mean and supply current
+make demo     # the modulator at typical, fast range, +0.5 of full scale (one loop run, about 5 CPU minutes)
 make test     # the unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
+`make demo` prints signoff's figures for the run, then the bitstream mean, its error against the
+input, the supply current and the direct-path step, and ends with "demo: the modulator converts".
+It exits 0 when the mean lies within 1% of full scale of the input and fails otherwise. signoff sim
+itself reports the model's agreement row as not measured until the model exists, so its exit
+status does not decide the demo.
+
 `bash .ci/run` installs what the machine lacks and runs `make test`. `make layout` draws
-build/layout/integrator1.gds, `make layout-image` redraws doc/integrator1_layout.png, and
+build/layout/integrator1.gds, `make extracted` writes the netlist that the benches simulate for it
+(Magic's extraction with the fingers of each device merged, doc/merged_netlist.rst), `make layout-image` redraws doc/integrator1_layout.png, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 (doc/crossings.rst), outside CI.
 
 ## CPU time
 
-A whole-loop run is the longest simulation: loop_fast is 352 clocks at 12.288 MHz from a supply
-ramp, loop_slow the same number at 3.072 MHz, and the step is capped at a sixteenth of the
-period in both. The table gives the user CPU time of single runs at +0.5 FS (-0.5 FS at ss_cold
-in the fourth), each on one thread, from `signoff sim` or from hand runs of its decks with
-its start-up file, while other runs shared the machine (load 3 to 5 on 8 cores, 8 to 11 in the
-last two columns). Loaded this way a run took about 40% longer than on a quiet machine, so the figures
-are upper bounds.
-
-| Run | Schematic, reduced ctrl (6dab2f0) | Extracted integrator 1, repaired integrator 2 (6e3cc3b) | The same, gear at a truncation-error factor of 14 (6af2f7c) | Trapezoidal at the default factor (0378a53) | Both common-mode repairs, comparator held in reset (eb3533c) |
-|---|---|---|---|---|---|
-| loop_fast, tt | 226 s | 622 s | 427 s | 349 s | 431 s |
-| loop_fast, ss_cold | 209 s | | 462 s | 451 s | |
-| loop_fast, ff_hot | 234 s | 690 s (scratch merge of the same circuits) | | 420 s | |
-| loop_slow, tt | 236 s | | | | |
-| loop_range, tt | 265 s | | | | |
-
-The plan allows about 4 CPU minutes a run and at most 5, and a sign-off holds 29 loop runs (9
-fast-range DC points, 16 mismatch samples, 3 slow-range points and the range change). The reduced
-ctrl met that on the schematic. The circuit repairs of the integrators, the bias and the
-comparator, and the extracted integrator 1 brought a run to 350 to 460 s. The extracted block has
-196 MOS instances where its schematic has 95, because the extraction writes one device for each of
-its 190 fingers, and it adds 71 rppd bars, 420 unit capacitors and 2206 wire capacitors. The whole
-CI of 494e52a used 239.4 CPU minutes, which is 119.7 minutes on 2 cores if they are kept busy,
-just within the 120-minute limit. Its 35 min 47 s on 8 cores miss the 30 minutes that CI aims at,
-and the run time is listed in signoff/pending. Trapezoidal integration at the default factor took
-87,900 Newton iterations at tt on eb3533c, against 93,700 for gear at 14 on 6af2f7c, and gear at
-the default factor ran 9 to 47% longer than trapezoidal integration under the same load. A
-profile of a 4 us run (perf) put 55% of the time in the PSP model's evaluation and 13% more in its
-maths library calls, so the time follows the number of MOS instances and Newton iterations.
+CPU_PLACEHOLDER
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and modulator.spice, which connects them |
+| circuits/ | one SPICE subcircuit a block (the shared bank decoder among them), and modulator.spice, which connects them and buffers the clock |
 | rtl/ | ctrl in SystemVerilog, mapped by Yosys onto the kit's standard cells |
 | benches/ | ngspice testbenches, one a bench of signoff/godelta.toml |
-| scripts/ | synthesis, netlist conversion, the layout script of integrator 1 and its picture, and the measurements that the benches call |
-| tests/ | unit tests of the measurements and the netlist converter; inputs in tests/cases/ |
+| scripts/ | synthesis, netlist conversion, the layout script of integrator 1 and its picture, the finger merge of its extraction, the demo and the measurements that the benches call |
+| tests/ | unit tests of the measurements, the netlist converter and the finger merge; inputs in tests/cases/ |
 | signoff/ | the configurations (godelta of kind models, integrator1 of kind analog), their locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which `make crossings` runs outside CI |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
-| doc/ | design review, design failures, crossing runs, the layout picture |
+| doc/ | design review, design failures, crossing runs, the merged extraction, the layout picture |
