@@ -53,44 +53,47 @@ this synchroniser.
 ## Results
 
 The figures come from `signoff run signoff/godelta.toml` and `signoff run
-signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 494e52a with an
-empty HOME. Later commits change only documents and comments. Integrator 1 is simulated from its
-extracted layout (capacitance only) in every run, and every other block from its schematic with
-junction areas and estimated wire loads. No figure comes from the model yet. The run exited 0 with SIGNOFF
-OPEN for godelta (27 of 34 items passed, the other 7 rows not built) and SIGNOFF PASS for integrator1. It
-took 35 min 47 s on an otherwise idle machine with 8 cores and 239.4 CPU minutes in all.
+signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 9b94060 with an
+empty HOME. Integrator 1 is simulated from its extracted layout (capacitance only, the fingers of
+each device merged) in every run, and every other block from its schematic with junction areas and
+estimated wire loads. No figure comes from the model yet. godelta passed 21 of 34 items: the 7 rows
+of the model and the logic are not built, and 2 of the 29 loop runs (loop_fast at ss_cold, 0 and
++0.5 FS) stopped in the solver, which left dc_fast, eld_step and the four reset rows without a
+figure there. Those rows stand in signoff/pending. integrator1 signed off with SIGNOFF PASS.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
 |---|---|---|---|
-| dc_fast_tt | ≤ 1 % FS | 0.049 / 0.037 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
-| dc_fast | ≤ 1 % FS | worst 0.220 % FS (ss_cold, +0.5 FS) | loop_fast |
-| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.012 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
-| range_change | ≤ 1 % FS | 0.000 % FS (tt, +0.5 FS) | loop_range |
-| supply_current | ≤ 1.8 mA | 0.671 mA (tt) | loop_fast |
-| offset_sigma (stretch) | ≤ 2 mV | not measured, because sample 14 stops in the solver; the sample standard deviation of the other 15 offsets is 0.93 mV | loop_fast |
-| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.824 / 0.824 / 0.818 (lowest of the three inputs) | loop_fast |
-| eld_step_slow | 0.6 to 1.4 | 0.940 (tt, +0.5 FS) | loop_slow |
-| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 15.5 mV (ss_cold, +0.5 FS) and 0.62 mV (ss_cold, 0) | loop_fast |
-| reset_cm1, reset_cm2 | ≤ 50 mV | worst 20.7 mV and 20.9 mV (ss_cold) | loop_fast |
-| reset rows, slow range | as above | worst 4.2, 0.07, 18.3 and 16.1 mV (tt) | loop_slow |
+| dc_fast_tt | ≤ 1 % FS | 0.024 / 0.012 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
+| dc_fast | ≤ 1 % FS | worst 0.159 % FS (ss_cold, -0.5 FS); no figure at ss_cold, 0 and +0.5 FS | loop_fast |
+| dc_slow_tt | ≤ 1 % FS | 0.012 / 0.012 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
+| range_change | ≤ 1 % FS | 0.012 % FS (tt, +0.5 FS) | loop_range |
+| supply_current | ≤ 1.8 mA | 0.672 mA (tt) | loop_fast |
+| offset_sigma (stretch) | ≤ 2 mV | 1.23 mV over all 16 samples | loop_fast |
+| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.821 / 0.820 / 0.810 (lowest of the inputs run) | loop_fast |
+| eld_step_slow | 0.6 to 1.4 | 0.939 (tt) | loop_slow |
+| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 5.96 mV and 0.30 mV (ss_cold, -0.5 FS) | loop_fast |
+| reset_cm1, reset_cm2 | ≤ 50 mV | worst 21.6 mV and 23.9 mV (ss_cold, -0.5 FS) | loop_fast |
+| reset rows, slow range | as above | worst 3.4, 0.02, 16.9 and 14.7 mV (tt) | loop_slow |
 | ota1_gain (extracted) | ≥ 60 dB | 71.8 / 74.0 / 65.5 dB | ota1_loop |
 | integrator1_gain (extracted, block alone) | ≥ 60 dB | 68.9 / 71.0 / 62.4 dB | integrator1_ac |
-| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 68.8, 76.7 / 76.3, 83.1 / 58.9, 68.2° | ota1_loop |
-| ota1_cm_phase_margin (extracted) | ≥ 45° | 70.3 / 75.0 / 62.8° (lower range) | ota1_loop |
+| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 69.0, 76.9 / 76.5, 83.3 / 59.1, 68.4° | ota1_loop |
+| ota1_cm_phase_margin (extracted) | ≥ 45° | 70.5 / 75.2 / 63.0° (lower range) | ota1_loop |
 | ota2_phase_margin | ≥ 55° | 81.3 / 93.1 / 69.8° (lower range) | ota2_loop |
 | ota2_cm_phase_margin | ≥ 45° | 64.8 / 70.1 / 59.2° (lower range) | ota2_loop |
 | ota2_cm_phase_margin_hot | ≥ 45° | 64.7° (ss_cold at 125 C, lower range) | ota2_loop |
-| comparator_delay | ≤ 2 ns | 1.008 ns (ss_cold) | comparator |
+| comparator_delay | ≤ 2 ns | 1.051 ns (ss_cold) | comparator |
 | comparator_decisions_hot | 0 errors | 0 (ff_hot at 1.08 V, 0.65 V common mode) | comparator |
 | bias_startup_current | ≥ 4 uA | 10.0 / 6.71 / 17.2 uA | startup |
 | bias_startup_time | ≤ 20 us | 0 us at every corner (inside 2% before VDD reaches 90%) | startup |
 | bias_startup_time_hot | ≤ 20 us | 0 us (ss_cold at 125 C, 2 ms ramp) | startup |
-| integrator1_area | reported | 179,347 um² | layout |
+| integrator1_area | reported | 153,842 um² | layout |
 | integrator1 drc, lvs | 0 errors, match | 0 errors, match | signoff |
 
 The rows of the model (sndr_slow, sndr_fast, model_agreement) and of the logic's bench and flow
 are not built yet. Rows that are not built or not met stand in signoff/pending with their
-reasons, and doc/crossings.rst holds the crossing runs.
+reasons, and doc/crossings.rst holds the crossing runs, made before the shared bank decoder, the
+leakage ties and the clock buffer. doc/merged_netlist.rst compares ota1_loop and integrator1_ac on
+Magic's netlist and on the merged one at the three corners.
 
 ## Running it
 
@@ -122,7 +125,27 @@ build/layout/integrator1.gds, `make extracted` writes the netlist that the bench
 
 ## CPU time
 
-CPU_PLACEHOLDER
+A whole-loop run is the longest simulation: loop_fast is 352 clocks at 12.288 MHz from a supply
+ramp, loop_slow the same number at 3.072 MHz, and the step is capped at a sixteenth of the
+period in both. Its CPU time follows the number of MOS instances and Newton iterations (a perf
+profile put 55% of it in the PSP model and 13% in its maths calls). The loop holds 454 MOS
+instances with integrator 1's extracted fingers merged, where it held 601 with Magic's netlist and
+three bank decoders.
+
+| Run | CPU s, three runs at once (signoff sim, cf3e0cb, merged fingers only) | CPU s in CI (9b94060, load 8 to 11) |
+|---|---|---|
+| loop_fast, tt, +0.5 FS | 300 | 455 |
+| loop_fast, ss_cold, -0.5 FS | | 515 |
+| loop_fast, ss_cold, +0.5 FS | 361 | stopped at 9.2 us |
+| loop_fast, ff_hot, +0.5 FS | 311 | 411 |
+| loop_slow, tt, +0.5 FS | | 429 |
+
+The CI of 9b94060 took 37 min 12 s on 8 cores and 214.8 CPU minutes, with three other loop runs
+on the machine for its first 15 minutes. That misses the 30 minutes that CI aims at on 8 cores,
+and by the sum of its CPU times (about 107 minutes on 2 cores) the 100 minutes planned there, so
+the CPU time stays in signoff/pending. Loaded runs take longer: the same loop_fast run at tt took
+300 CPU s with three runs on the machine and 455 s with eleven. The history of these figures is
+in doc/failures.rst.
 
 ## Files
 
