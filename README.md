@@ -54,7 +54,8 @@ this synchroniser.
 
 The figures come from `signoff run signoff/godelta.toml` and `signoff run
 signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 9b94060 with an
-empty HOME. Integrator 1 is simulated from its extracted layout (capacitance only, the fingers of
+empty HOME, and repeated exactly on commit b0cc043, which changed only signoff/pending and
+documents (exit 0, SIGNOFF OPEN for godelta). Integrator 1 is simulated from its extracted layout (capacitance only, the fingers of
 each device merged) in every run, and every other block from its schematic with junction areas and
 estimated wire loads. No figure comes from the model yet. godelta passed 21 of 34 items: the 7 rows
 of the model and the logic are not built, and 2 of the 29 loop runs (loop_fast at ss_cold, 0 and
@@ -132,19 +133,21 @@ profile put 55% of it in the PSP model and 13% in its maths calls). The loop hol
 instances with integrator 1's extracted fingers merged, where it held 601 with Magic's netlist and
 three bank decoders.
 
-| Run | CPU s, three runs at once (signoff sim, cf3e0cb, merged fingers only) | CPU s in CI (9b94060, load 8 to 11) |
+| Run | CPU s, three runs at once (signoff sim, cf3e0cb, merged fingers only) | CPU s in CI (b0cc043, eight runs at once) |
 |---|---|---|
-| loop_fast, tt, +0.5 FS | 300 | 455 |
-| loop_fast, ss_cold, -0.5 FS | | 515 |
+| loop_fast, tt, -0.5 / 0 / +0.5 FS | 300 (+0.5 FS) | 420 / 437 / 422 |
+| loop_fast, ss_cold, -0.5 FS | | 491 |
 | loop_fast, ss_cold, +0.5 FS | 361 | stopped at 9.2 us |
-| loop_fast, ff_hot, +0.5 FS | 311 | 411 |
-| loop_slow, tt, +0.5 FS | | 429 |
+| loop_fast, ff_hot, -0.5 / 0 / +0.5 FS | 311 (+0.5 FS) | 400 / 405 / 400 |
+| loop_slow, tt, -0.5 / 0 / +0.5 FS | | 433 / 497 / 499 |
+| loop_range, tt | | 528 |
 
-The CI of 9b94060 took 37 min 12 s on 8 cores and 214.8 CPU minutes, with three other loop runs
-on the machine for its first 15 minutes. That misses the 30 minutes that CI aims at on 8 cores,
-and by the sum of its CPU times (about 107 minutes on 2 cores) the 100 minutes planned there, so
-the CPU time stays in signoff/pending. Loaded runs take longer: the same loop_fast run at tt took
-300 CPU s with three runs on the machine and 455 s with eleven. The history of these figures is
+The CI of b0cc043 took 36 min 46 s on an otherwise idle machine with 8 cores and 243.8 CPU
+minutes. That misses the 30 minutes that CI aims at on 8 cores, and by the sum of its CPU times
+(about 122 minutes on 2 cores, an upper bound because eight runs at once cost more CPU each than
+two) the 100 minutes planned there, so the CPU time stays in signoff/pending. Loaded runs take
+longer: the same loop_fast run at tt took 300 CPU s with three runs on the machine and 422 s with
+eight. The history of these figures is
 in doc/failures.rst.
 
 ## Files
