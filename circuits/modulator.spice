@@ -13,9 +13,9 @@ XINT1 inp inn o2n o2p vg1p vg1n o1p o1n o1p o1n range fastb trim0 trim1 trim2 tr
 XINT2 o1p o1n vg2p vg2n o2p o2n o2p o2n range fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm2 ib2 vdd vss integrator2
 
 * CLOCK BUFFER
-* The comparator's clock gate and ctrl's flip-flops switch their drains while their gates sit on
-* the clock, and on the pin's few-picosecond source time constant that kick made the solver lose
-* whole-loop runs. Two inverters keep the pin's polarity, so the comparator still decides on the
+* The comparator's clock gate and ctrl's flip-flops kick their clock net when their drains switch,
+* so they hang on this buffer rather than on the pin, whose source has a time constant of a few
+* picoseconds. Two inverters keep the pin's polarity, so the comparator still decides on the
 * falling edge of CLK and the register samples on the rising edge, both about 0.1 ns late.
 XMCKN1 clkn clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; light load on the pin
 XMCKP1 clkn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
