@@ -32,11 +32,42 @@ def test_swapped_finger_sums_by_net(tmp_path):
                      "pre_layout=0 ng=1 m=3"]
 
 
+def size(line):
+    words = dict(word.split("=") for word in line.split()[4:])
+    return float(words["l"].rstrip("u")), float(words["w"].rstrip("u"))
+
+
+def test_mim_units_keep_area_and_perimeter(tmp_path):
+    output = tmp_path / "mim.spice"
+    result = merge("mim.spice", output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (ROOT / CASES / "mim_merged.spice").read_text()
+    assert "9 MIM units into 5" in result.stdout
+    merged = {line.split()[0]: line for line in output.read_text().splitlines()
+              if line.startswith("X")}
+
+    # Three 10.91 um squares from top to bot; the unit with its plates the other way stays apart,
+    # and so does the unit of another size.
+    length, width = size(merged["X0"])
+    assert length * width == pytest.approx(3 * 10.91 ** 2, rel=1e-9)
+    assert 2 * (length + width) == pytest.approx(3 * 4 * 10.91, rel=1e-9)
+    assert merged["X1"].split()[1:3] == ["bot", "top"]
+    assert size(merged["X1"]) == (10.91, 10.91)
+    assert size(merged["X3"]) == (5.0, 5.0)
+
+    # Two 8 by 4 um units: 64 um2 and 48 um of edge
+    length, width = size(merged["X7"])
+    assert length * width == pytest.approx(64, rel=1e-9)
+    assert length + width == pytest.approx(24, rel=1e-9)
+
+
 @pytest.mark.parametrize("case, message", [
     ("garbled.spice", "garbled.spice:3: expected name=value, found 'as='"),
     ("missing_parameter.spice", "missing_parameter.spice:4: X1 has no ps"),
     ("unknown_element.spice", "unknown_element.spice:4: unknown element 'M1'"),
     ("three_nets.spice", "three_nets.spice:3: X0 is a MOS with 3 nets, not 4"),
+    ("mim_no_width.spice", "mim_no_width.spice:4: X1 has no w"),
+    ("mim_three_nets.spice", "mim_three_nets.spice:3: X0 is a MIM capacitor with 3 nets, not 2"),
 ])
 def test_bad_netlist_fails(tmp_path, case, message):
     output = tmp_path / "merged.spice"
