@@ -39,3 +39,15 @@ XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
 * holds nodes that only leakage reaches, and 100 pA for a clock period is 8 uV on a 1 pF
 * capacitor.
 .option sparse method=trap reltol=1e-3 trtol=7 rshunt=1e12 abstol=1e-10
+
+* STEP PACER, NOT PART OF THE MODULATOR
+* A logic node swings about 1 fC, and the truncation-error control accepted steps of 150 to
+* 220 ps across such swings while the comparator's latch and the register's master stage
+* switched. One Newton update there ran ctrl's register to NaN, and ngspice retries every smaller
+* step from that vector, so the run stopped (doc/failures.rst). Epace copies the decision net,
+* without loading it, onto 10 Ohm and 10 pF, whose 11 pC swing the control resolves: at tt the
+* five steps from each decision edge took 38 to 73 ps (medians) where they took 58 to 112 ps
+* without it, for 4.5% more time points.
+Epace pace 0 xmod.decision 0 1
+Rpace pace pacec 10
+Cpace pacec 0 10p

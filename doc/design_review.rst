@@ -157,8 +157,8 @@ signoff/pending.
      - 29 loop runs at about 430 CPU s each took CI to 30.9 to 35.8 minutes on 8 cores, against
        30, and a global 1 fC charge tolerance would have added 37%.
      - Serious
-     - No global tolerance change. Integrator 1's extracted fingers are merged, the three bank
-       decoders became one, and the budget is set on ss_cold.
+     - No global tolerance change. Integrator 1's extracted fingers and MIM units are merged, the
+       three bank decoders became one, and the budget is set on ss_cold.
      - The CPU times and the CI time in the README.
    * - D2
      - Bringing OTA 1 to its noise budget takes about twice the area in its input pair and loads,
@@ -174,7 +174,10 @@ signoff/pending.
      - Serious
      - No node is held by leakage alone (shared bank decoder, ties in the Cc drivers and the
        comparator). The clock is buffered inside the modulator, and the benches give the clock pin
-       its pad capacitance. Every loop run must finish at the default charge tolerance.
+       its pad capacitance. A record of Newton's iterates put the stop in one update that ran
+       ctrl's register to NaN within a 220 ps step after a decision, from which ngspice retries
+       every smaller step; the loop benches pace the step at each decision edge. Every loop run
+       must finish at the default charge tolerance.
      - All 29 loop runs in CI. 27 finish, sample 14 and offset_sigma's 16 samples among them, and
        the two that stop (loop_fast at ss_cold, 0 and +0.5 FS) stand in signoff/pending.
    * - D4

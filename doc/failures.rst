@@ -687,12 +687,60 @@ among them, and loop_fast at ss_cold stopped at 0 FS (12.53 us) and +0.5 FS (9.2
 1.2 ns after a falling clock edge while the comparator decided, node clk. The runaway of unlimited
 Newton updates on switching nodes is not mended, so those rows stand in signoff/pending.
 
+Loop runs stopped by a Newton update that reached NaN
+-----------------------------------------------------
+
+We reran signoff's own deck of loop_fast at ss_cold and 0 FS (commit b0cc043) by hand, with every
+node saved from 12.40 us. It stopped at 12.5339 us, as in CI. Over the last accepted points the
+comparator's SR latch output (decision) rose within one 150 ps step, and in the next 150 ps step
+the master stage of ctrl's register (the kit's sg13g2_dfrbp_1) moved by 0.6 V on three nodes, one
+of them to 1.25 V on the 1.08 V supply.
+
+A second rerun recorded every Newton iterate from 12.5338 us (the wrapper of the kit's OSDI models
+described in the entry above). The next attempt, a 220 ps step, put a drain inside the register
+at -6.76 V after one iteration, 5.1 kV after five and 5e48 V after seven, and then NaN in 2281 of
+the 2790 unknowns. Every later attempt, with the step cut by eight each time down to 6e-21 s,
+started from that vector, and its iterates stayed NaN for all of its 100 iterations, so the run
+ended with a timestep too small at node clk. ngspice's transient loop (dctran.c) cuts the step
+after a failed attempt but does not put the last accepted solution back, and the kit's PSP model,
+compiled through OSDI, takes its terminal voltages from the failed vector. One diverged update
+therefore ends a run, whatever the step. The PSP code has no limiting of its own.
+
+The step is where the circuit can help. A logic node's whole swing is about 1 fC, and the
+truncation-error control accepted steps of 150 to 220 ps across such swings, growing from the
+40 ps steps that the StrongARM's regeneration had taken. The earlier entry's reading, that the
+10 fC charge tolerance exceeds a latch node's charge, does not match ngspice's test (cktterr.c),
+which weighs the estimated error against the relative tolerance times the larger of the charge
+and chgtol, scaled by trtol; why it accepted these steps is not settled.
+
+What we ran, each on signoff's decks of b0cc043 at ss_cold, 0 and +0.5 FS, from the start and by
+hand unless named, with five to eight runs on the machine:
+
+- Gear at the default factor (signoff sim of the three ss_cold runs on commit 5f61371): -0.5 and
+  +0.5 FS finished, 0 FS stopped at 10.95 us, 10 ps before a rising clock edge.
+- A step cap of Ts/32 (2.54 ns) in place of Ts/16: both finished, with 31,797 and 30,618 accepted
+  time points and 553 and 563 CPU s.
+- A 10 fF wire load on decision and decisionb: both finished (28,107 and 27,070 points). With
+  30 fF, 0 FS stopped at 5.21 us, 1.1 ns after a falling clock edge, so a wire load only moves the
+  stop, and none went into the circuit.
+- A step pacer (below): both finished, with 30,704 and 28,267 points and 556 and 525 CPU s.
+
+Fix: the loop benches copy the decision net through an ideal voltage-controlled source, which
+does not load it, onto 10 Ohm and 10 pF. The truncation-error control resolves that 11 pC swing,
+so each decision edge and the register's response to it are taken in short steps. On 4 us of
+loop_fast at tt and +0.5 FS, the five steps from each of 14 decision edges took 38, 47, 49, 62
+and 73 ps (medians), where they took 60, 58, 73, 100 and 112 ps without the pacer, and 6 us took
+4.5% more time points and 3% more Newton iterations. The pacer is in benches/loop_common.inc and
+not in the modulator. The steps that follow a clock edge, where the gear run stopped, are not
+paced.
+
 Whole-loop CPU time with the extracted integrator 1
 ---------------------------------------------------
 
 The extracted integrator 1 had 196 MOS instances, one a finger, where its schematic had 95, and
 with it a loop_fast run took about 430 CPU s at tt at a load of 8 (commit eb3533c), against a plan
-of at most 300. The whole CI took 35 min 47 s on 8 cores. Three savings were made:
+of at most 300. The whole CI took 35 min 47 s on 8 cores. These savings were made, and two later
+repairs cost some back:
 
 - The fingers of each extracted device are merged into one instance with m equal to the finger
   count (doc/merged_netlist.rst). On 6 us of loop_fast at tt it took 53.8 CPU s against 66.3 s for
@@ -701,6 +749,11 @@ of at most 300. The whole CI took 35 min 47 s on 8 cores. Three savings were mad
 - The three bank decoders became one (see above), which takes the loop from 601 to 551 MOS
   instances as Magic extracts integrator 1, and with the merge integrator 1 holds 61.
 - The clock buffer adds four MOS.
+- Integrator 1's 420 MIM units are merged into 26, one for each slice's pair of plates, with the
+  units' summed area and perimeter (doc/merged_netlist.rst). That takes 394 internal nodes out of
+  the loop, and 6 us of loop_fast at tt took 67.2 against 73.9 CPU s, side by side (-9%).
+- The step pacer for the stops above adds 4.5% time points at tt and +0.5 FS. At ss_cold and 0 FS
+  it took 9% more than the run with 10 fF on decision, the nearest one without it that finished.
 
 Before these savings, single loop runs at +0.5 FS (-0.5 FS at ss_cold in the fourth column) took
 the user CPU times below, from signoff sim or hand runs of its decks, while other runs shared the
