@@ -178,8 +178,8 @@ signoff/pending.
        ctrl's register to NaN within a 220 ps step after a decision, from which ngspice retries
        every smaller step; the loop benches pace the step at each decision edge. Every loop run
        must finish at the default charge tolerance.
-     - All 29 loop runs in CI. 27 finish, sample 14 and offset_sigma's 16 samples among them, and
-       the two that stop (loop_fast at ss_cold, 0 and +0.5 FS) stand in signoff/pending.
+     - All 29 loop runs in CI. In the .ci/run of commit 1fa27f3 all 29 finished, and offset_sigma
+       was read from all 16 samples.
    * - D4
      - A noise bench with its DAC resistors returned to VREF and VSS linearises an operating point
        with the virtual ground at 0.467 or 0.200 V.

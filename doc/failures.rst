@@ -684,8 +684,8 @@ clock inside the modulator (two inverters, so the polarity is kept and both edge
 0.1 ns) and gave the loop benches' clock pin 0.22 pF of pad and wiring capacitance. With that, the
 leakage ties and the shared decoder (commit 9b94060), CI finished 27 of the 29 loop runs, sample 14
 among them, and loop_fast at ss_cold stopped at 0 FS (12.53 us) and +0.5 FS (9.20 us), each about
-1.2 ns after a falling clock edge while the comparator decided, node clk. The runaway of unlimited
-Newton updates on switching nodes is not mended, so those rows stand in signoff/pending.
+1.2 ns after a falling clock edge while the comparator decided, node clk. The next entry finds
+what ended those two runs.
 
 Loop runs stopped by a Newton update that reached NaN
 -----------------------------------------------------
@@ -732,7 +732,8 @@ loop_fast at tt and +0.5 FS, the five steps from each of 14 decision edges took 
 and 73 ps (medians), where they took 60, 58, 73, 100 and 112 ps without the pacer, and 6 us took
 4.5% more time points and 3% more Newton iterations. The pacer is in benches/loop_common.inc and
 not in the modulator. The steps that follow a clock edge, where the gear run stopped, are not
-paced.
+paced. In the .ci/run of commit 1fa27f3 on a clean clone, all 29 loop runs finished, the three at
+ss_cold and the 16 mismatch samples among them.
 
 Whole-loop CPU time with the extracted integrator 1
 ---------------------------------------------------
@@ -754,6 +755,11 @@ repairs cost some back:
   the loop, and 6 us of loop_fast at tt took 67.2 against 73.9 CPU s, side by side (-9%).
 - The step pacer for the stops above adds 4.5% time points at tt and +0.5 FS. At ss_cold and 0 FS
   it took 9% more than the run with 10 fF on decision, the nearest one without it that finished.
+
+With all of these, the .ci/run of commit 1fa27f3 took 36 min 4 s on 8 cores and 243.4 CPU
+minutes, against 36 min 46 s and 243.8 for commit b0cc043, whose two ss_cold runs stopped early.
+Its loop runs took 429 to 551 CPU s each with eight at once (README, CPU time). The 30-minute aim
+on 8 cores and the 100 minutes planned on 2 are missed, and stand in signoff/pending.
 
 Before these savings, single loop runs at +0.5 FS (-0.5 FS at ss_cold in the fourth column) took
 the user CPU times below, from signoff sim or hand runs of its decks, while other runs shared the

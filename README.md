@@ -53,31 +53,30 @@ this synchroniser.
 ## Results
 
 The figures come from `signoff run signoff/godelta.toml` and `signoff run
-signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 9b94060 with an
-empty HOME, and repeated exactly on commit b0cc043, which changed only signoff/pending and
-documents (exit 0, SIGNOFF OPEN for godelta). Integrator 1 is simulated from its extracted layout (capacitance only, the fingers of
-each device merged) in every run, and every other block from its schematic with junction areas and
-estimated wire loads. No figure comes from the model yet. godelta passed 21 of 34 items: the 7 rows
-of the model and the logic are not built, and 2 of the 29 loop runs (loop_fast at ss_cold, 0 and
-+0.5 FS) stopped in the solver, which left dc_fast, eld_step and the four reset rows without a
-figure there. Those rows stand in signoff/pending. integrator1 signed off with SIGNOFF PASS.
+signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 1fa27f3 with an
+empty HOME (exit 0, SIGNOFF OPEN for godelta). Integrator 1 is simulated from its extracted layout
+(capacitance only, the fingers of each device and the units of each MIM slice merged) in every
+run, and every other block from its schematic with junction areas and estimated wire loads. No
+figure comes from the model yet. godelta passed 27 of 34 items: the 7 rows of the model and the
+logic are not built and stand in signoff/pending. All 29 loop runs finished, the 16 mismatch
+samples among them. integrator1 signed off with SIGNOFF PASS.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
 |---|---|---|---|
-| dc_fast_tt | ≤ 1 % FS | 0.024 / 0.012 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
-| dc_fast | ≤ 1 % FS | worst 0.159 % FS (ss_cold, -0.5 FS); no figure at ss_cold, 0 and +0.5 FS | loop_fast |
-| dc_slow_tt | ≤ 1 % FS | 0.012 / 0.012 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
+| dc_fast_tt | ≤ 1 % FS | 0.049 / 0.012 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
+| dc_fast | ≤ 1 % FS | worst 0.220 % FS (ss_cold, +0.5 FS); ss_cold 0.159 / 0.098 / 0.220, ff_hot 0.073 / 0 / 0.073 | loop_fast |
+| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.024 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
 | range_change | ≤ 1 % FS | 0.012 % FS (tt, +0.5 FS) | loop_range |
 | supply_current | ≤ 1.8 mA | 0.672 mA (tt) | loop_fast |
-| offset_sigma (stretch) | ≤ 2 mV | 1.23 mV over all 16 samples | loop_fast |
-| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.821 / 0.820 / 0.810 (lowest of the inputs run) | loop_fast |
-| eld_step_slow | 0.6 to 1.4 | 0.939 (tt) | loop_slow |
-| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 5.96 mV and 0.30 mV (ss_cold, -0.5 FS) | loop_fast |
+| offset_sigma (stretch) | ≤ 2 mV | 1.13 mV over all 16 samples | loop_fast |
+| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.821 / 0.818 / 0.811 (lowest of the inputs run) | loop_fast |
+| eld_step_slow | 0.6 to 1.4 | 0.938 (tt) | loop_slow |
+| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 18.4 mV (ss_cold, +0.5 FS) and 0.30 mV (ss_cold, -0.5 FS) | loop_fast |
 | reset_cm1, reset_cm2 | ≤ 50 mV | worst 21.6 mV and 23.9 mV (ss_cold, -0.5 FS) | loop_fast |
-| reset rows, slow range | as above | worst 3.4, 0.02, 16.9 and 14.7 mV (tt) | loop_slow |
+| reset rows, slow range | as above | worst 3.4, 0.06, 16.8 and 14.7 mV (tt) | loop_slow |
 | ota1_gain (extracted) | ≥ 60 dB | 71.8 / 74.0 / 65.5 dB | ota1_loop |
 | integrator1_gain (extracted, block alone) | ≥ 60 dB | 68.9 / 71.0 / 62.4 dB | integrator1_ac |
-| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 69.0, 76.9 / 76.5, 83.3 / 59.1, 68.4° | ota1_loop |
+| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 69.0, 76.9 / 76.5, 83.3 / 59.1, 68.3° | ota1_loop |
 | ota1_cm_phase_margin (extracted) | ≥ 45° | 70.5 / 75.2 / 63.0° (lower range) | ota1_loop |
 | ota2_phase_margin | ≥ 55° | 81.3 / 93.1 / 69.8° (lower range) | ota2_loop |
 | ota2_cm_phase_margin | ≥ 45° | 64.8 / 70.1 / 59.2° (lower range) | ota2_loop |
@@ -93,7 +92,7 @@ figure there. Those rows stand in signoff/pending. integrator1 signed off with S
 The rows of the model (sndr_slow, sndr_fast, model_agreement) and of the logic's bench and flow
 are not built yet. Rows that are not built or not met stand in signoff/pending with their
 reasons, and doc/crossings.rst holds the crossing runs, made before the shared bank decoder, the
-leakage ties and the clock buffer. doc/merged_netlist.rst compares ota1_loop and integrator1_ac on
+leakage ties, the clock buffer, the merged extraction and the loop benches' step pacer. doc/merged_netlist.rst compares ota1_loop and integrator1_ac on
 Magic's netlist and on the merged one at the three corners.
 
 ## Running it
@@ -120,7 +119,8 @@ status does not decide the demo.
 
 `bash .ci/run` installs what the machine lacks and runs `make test`. `make layout` draws
 build/layout/integrator1.gds, `make extracted` writes the netlist that the benches simulate for it
-(Magic's extraction with the fingers of each device merged, doc/merged_netlist.rst), `make layout-image` redraws doc/integrator1_layout.png, and
+(Magic's extraction with the fingers of each device and the units of each MIM slice merged,
+doc/merged_netlist.rst), `make layout-image` redraws doc/integrator1_layout.png, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 (doc/crossings.rst), outside CI.
 
@@ -128,27 +128,31 @@ build/layout/integrator1.gds, `make extracted` writes the netlist that the bench
 
 A whole-loop run is the longest simulation: loop_fast is 352 clocks at 12.288 MHz from a supply
 ramp, loop_slow the same number at 3.072 MHz, and the step is capped at a sixteenth of the
-period in both. Its CPU time follows the number of MOS instances and Newton iterations (a perf
-profile put 55% of it in the PSP model and 13% in its maths calls). The loop holds 454 MOS
-instances with integrator 1's extracted fingers merged, where it held 601 with Magic's netlist and
-three bank decoders.
+period in both. Its CPU time follows the number of MOS instances and Newton iterations: on 6 us
+of loop_fast, ngspice's own accounting put 83% of it in evaluating the devices, and a perf
+profile had put 55% in the PSP model. The loop holds 481 MOS instances with integrator 1's
+extracted fingers merged, and 2396 circuit equations with its MIM units merged as well.
 
-| Run | CPU s, three runs at once (signoff sim, cf3e0cb, merged fingers only) | CPU s in CI (b0cc043, eight runs at once) |
-|---|---|---|
-| loop_fast, tt, -0.5 / 0 / +0.5 FS | 300 (+0.5 FS) | 420 / 437 / 422 |
-| loop_fast, ss_cold, -0.5 FS | | 491 |
-| loop_fast, ss_cold, +0.5 FS | 361 | stopped at 9.2 us |
-| loop_fast, ff_hot, -0.5 / 0 / +0.5 FS | 311 (+0.5 FS) | 400 / 405 / 400 |
-| loop_slow, tt, -0.5 / 0 / +0.5 FS | | 433 / 497 / 499 |
-| loop_range, tt | | 528 |
+CPU seconds of each loop run in the .ci/run of commit 1fa27f3 on a clean clone, read from the
+ngspice processes every 5 s, while signoff ran eight at once:
 
-The CI of b0cc043 took 36 min 46 s on an otherwise idle machine with 8 cores and 243.8 CPU
-minutes. That misses the 30 minutes that CI aims at on 8 cores, and by the sum of its CPU times
-(about 122 minutes on 2 cores, an upper bound because eight runs at once cost more CPU each than
-two) the 100 minutes planned there, so the CPU time stays in signoff/pending. Loaded runs take
-longer: the same loop_fast run at tt took 300 CPU s with three runs on the machine and 422 s with
-eight. The history of these figures is
-in doc/failures.rst.
+| Run | -0.5 FS | 0 FS | +0.5 FS |
+|---|---|---|---|
+| loop_fast, tt | 466 | 488 | 447 |
+| loop_fast, ss_cold | 545 | 551 | 510 |
+| loop_fast, ff_hot | 469 | 437 | 429 |
+| loop_fast, tt, 16 mismatch samples | | 435 to 508 | |
+| loop_slow, tt | 505 | 481 | 456 |
+| loop_range, tt | | | 518 |
+
+That CI took 36 min 4 s on an otherwise idle machine with 8 cores, and 243.4 CPU minutes (233.0
+of them in the 29 loop runs). It misses the 30 minutes that CI aims at on 8 cores, and by the
+sum of its CPU times (about 122 minutes on 2 cores, an upper bound, because eight runs at once
+cost more CPU each than two) the 100 minutes planned there, so the CPU time stays in
+signoff/pending. The merged MIM units saved 9% on 6 us of loop_fast at tt (doc/merged_netlist.rst),
+and the step pacer that lets every loop run finish took about as much back: 4.5% more time points
+at tt and +0.5 FS, more at 0 FS, where the decision changes at almost every clock. The history of
+these figures is in doc/failures.rst.
 
 ## Files
 
