@@ -14,12 +14,19 @@ def merge(case, output):
         cwd=ROOT, capture_output=True, text=True)
 
 
-def test_known_answer(tmp_path):
-    output = tmp_path / "fingers.spice"
-    result = merge("fingers.spice", output)
+def merge_known_answer(tmp_path, case, message):
+    """Merge a case, compare it with its committed answer, and return the merged text."""
+    output = tmp_path / case
+    result = merge(case, output)
     assert result.returncode == 0, result.stderr
-    assert output.read_text() == (ROOT / CASES / "fingers_merged.spice").read_text()
-    assert "11 MOS instances merged into 7" in result.stdout
+    answer = (ROOT / CASES / case.replace(".spice", "_merged.spice")).read_text()
+    assert output.read_text() == answer
+    assert message in result.stdout
+    return answer
+
+
+def test_known_answer(tmp_path):
+    merge_known_answer(tmp_path, "fingers.spice", "11 MOS instances merged into 7")
 
 
 def test_swapped_finger_sums_by_net(tmp_path):
@@ -38,13 +45,8 @@ def size(line):
 
 
 def test_mim_units_keep_area_and_perimeter(tmp_path):
-    output = tmp_path / "mim.spice"
-    result = merge("mim.spice", output)
-    assert result.returncode == 0, result.stderr
-    assert output.read_text() == (ROOT / CASES / "mim_merged.spice").read_text()
-    assert "9 MIM units into 5" in result.stdout
-    merged = {line.split()[0]: line for line in output.read_text().splitlines()
-              if line.startswith("X")}
+    text = merge_known_answer(tmp_path, "mim.spice", "9 MIM units into 5")
+    merged = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
 
     # Three 10.91 um squares from top to bot; the unit with its plates the other way stays apart,
     # and so does the unit of another size.
