@@ -36,8 +36,8 @@ build/circuits/ctrl.spice: build/ctrl/ctrl.v scripts/verilog_to_spice.py $(VENV)
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/layout_integrator1.py
 
-# Integrator 1 as the benches simulate it, with the fingers of each device merged. LVS reads
-# Magic's own netlist.
+# Integrator 1 as the benches simulate it, with the fingers of each device and the units of each
+# MIM slice merged. LVS reads Magic's own netlist.
 extracted: layout $(VENV)/.done
 	$(SIGNOFF) extract -D merged_netlist= signoff/integrator1.toml integrator1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice \

@@ -117,19 +117,16 @@ def merge(text, source):
             others = tuple(sorted((name, value) for name, (_, _, value) in params.items()
                                   if name != "m"))
             key = (scope, kind, model.lower(), tuple(nets), others)
-            devices[index] = (kind, fields[0], nets, model, params)
-            groups.setdefault(key, []).append(index)
-            continue
+        else:
+            drain, gate, source_net, bulk = nets
+            others = tuple(sorted((name, value) for name, (_, _, value) in params.items()
+                                  if name not in JUNCTION and name != "m"))
 
-        drain, gate, source_net, bulk = nets
-        others = tuple(sorted((name, value) for name, (_, _, value) in params.items()
-                              if name not in JUNCTION and name != "m"))
-
-        # The kit's card replaces all four junctions by its own estimate when as is zero, so a
-        # finger without source area only merges with others like it.
-        no_source_area = params["as"][2] <= 1e-50
-        key = (scope, kind, model.lower(), gate, bulk, frozenset((drain, source_net)), others,
-               no_source_area)
+            # The kit's card replaces all four junctions by its own estimate when as is zero, so
+            # a finger without source area only merges with others like it.
+            no_source_area = params["as"][2] <= 1e-50
+            key = (scope, kind, model.lower(), gate, bulk, frozenset((drain, source_net)), others,
+                   no_source_area)
         devices[index] = (kind, fields[0], nets, model, params)
         groups.setdefault(key, []).append(index)
 
@@ -154,6 +151,11 @@ def merge(text, source):
     return output, counts
 
 
+def copies(params):
+    """How many devices an instance stands for: its m, or one."""
+    return params["m"][2] if "m" in params else 1.0
+
+
 def merged_mim(devices, members):
     """One MIM capacitor with the summed area and the summed perimeter of its units.
 
@@ -165,8 +167,7 @@ def merged_mim(devices, members):
     that moves the series pole from 16 THz to 0.2 THz.
     """
     _, name, nets, model, params = devices[members[0]]
-    count = sum(devices[index][4]["m"][2] if "m" in devices[index][4] else 1.0
-                for index in members)
+    count = sum(copies(devices[index][4]) for index in members)
     length, width = params["l"][2], params["w"][2]
     total = count * (length + width)
     root = math.sqrt(max(total * total - 4 * count * length * width, 0.0))
@@ -192,12 +193,11 @@ def merged_line(devices, members):
     # source area to the drain of the merged device.
     for index in members:
         _, _, finger_nets, _, finger = devices[index]
-        copies = finger["m"][2] if "m" in finger else 1.0
         swapped = finger_nets[0] != drain
         for junction in JUNCTION:
             side = OPPOSITE[junction] if swapped else junction
-            totals[side] += copies * finger[junction][2]
-        count += copies
+            totals[side] += copies(finger) * finger[junction][2]
+        count += copies(finger)
 
     words = []
     for key, (written, text, _) in params.items():
