@@ -1,35 +1,48 @@
 * OTA 1: two-stage Miller, PMOS input, resistive CM sense at fb
-.subckt ota1 vgp vgn outp outn senp senn vcm ibias vdd vss
+.subckt ota1 vgp vgn outp outn senp senn fast fastb vcm ibias vdd vss
 
 * BIAS AND TAIL
 XMB ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u      ; 10 uA reference, low density for tail headroom
 XMT tail ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.5u      ; 40 uA, 0.17 V left at ss_cold
 
 * INPUT PAIR
-XM1A d1a vgp tail vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124u pd=104u           ; 200 um2 against flicker, weak inversion
-XM1B d1b vgn tail vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124u pd=104u
+XM1A d1a vgp tail vdd sg13_lv_pmos w=240u l=2u ng=24 as=52.8p ad=45.6p ps=298u pd=250u       ; 480 um2, the pair's flicker is most of the OTA's noise
+XM1B d1b vgn tail vdd sg13_lv_pmos w=240u l=2u ng=24 as=52.8p ad=45.6p ps=298u pd=250u
 XMCA d1a vbc ca vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u          ; cascode, first stage gain
 XMCB d1b vbc cb vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
-XMLA ca vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; fixed half of the 20 uA load, long for flicker, wide to stay saturated at ff_hot
-XMLB cb vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
-XMKA ca cmc vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; CM-controlled half, halves the CM loop gain
+XMLA ca vbn vss vss sg13_lv_nmos w=24u l=6u ng=4 as=6.36p ad=4.56p ps=37.4u pd=25.5u           ; fixed half of the 20 uA load, 144 um2 against flicker at the CM half's W/L
+XMLB cb vbn vss vss sg13_lv_nmos w=24u l=6u ng=4 as=6.36p ad=4.56p ps=37.4u pd=25.5u
+XMKA ca cmc vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; CM-controlled half, halves the CM loop gain, kept small for the CM margin
 XMKB cb cmc vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u
 XMBN vbn ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u        ; 10 uA for the fixed half
-XMNN vbn vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=25.4u pd=17.5u           ; same density as the load halves
+XMNN vbn vbn vss vss sg13_lv_nmos w=24u l=6u ng=4 as=6.36p ad=4.56p ps=37.4u pd=25.5u           ; same as the fixed halves
 XMBC vbc ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u        ; 10 uA for the cascode bias
 XMNC vbc vbc vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; same length as the cascode at eight times its density, 0.15 to 0.25 V across the loads
 
 * OUTPUT STAGE
-XM2A outn d1a vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.68p ad=4.56p ps=36.7u pd=26.3u          ; long for gain, narrow to lift d1 for the cascode
-XM2B outp d1b vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.68p ad=4.56p ps=36.7u pd=26.3u
-XMP2A outn ibias vdd vdd sg13_lv_pmos w=128u l=2u ng=16 as=26.7p ad=24.3p ps=152u pd=134u    ; long for gain, about 90 uA
-XMP2B outp ibias vdd vdd sg13_lv_pmos w=128u l=2u ng=16 as=26.7p ad=24.3p ps=152u pd=134u
+XM2A outn d1a vss vss sg13_lv_nmos w=48u l=2u ng=12 as=11.0p ad=9.12p ps=71.4u pd=52.6u      ; long for gain, narrow to lift d1 for the cascode
+XM2B outp d1b vss vss sg13_lv_nmos w=48u l=2u ng=12 as=11.0p ad=9.12p ps=71.4u pd=52.6u
+XMP2A outn ibias vdd vdd sg13_lv_pmos w=256u l=2u ng=32 as=53.1p ad=48.6p ps=302u pd=268u    ; about 180 uA, for the pair's gate capacitance that C1 puts on the output
+XMP2B outp ibias vdd vdd sg13_lv_pmos w=256u l=2u ng=32 as=53.1p ad=48.6p ps=302u pd=268u
 
 * MILLER COMPENSATION
-XRZA d1a za vss rppd w=1u l=15.5u                                                              ; 4 kOhm puts the zero in the left half plane
-XRZB d1b zb vss rppd w=1u l=15.5u
-XCMA za outn cap_cmim w=34.6u l=34.6u                                                         ; 1.8 pF
-XCMB zb outp cap_cmim w=34.6u l=34.6u
+XRZA d1a za vss rppd w=1u l=11.6u                                                              ; 3 kOhm puts the zero in the left half plane
+XRZB d1b zb vss rppd w=1u l=11.6u
+XCMA za outn cap_cmim w=36.5u l=36.5u                                                         ; 2.0 pF
+XCMB zb outp cap_cmim w=36.5u l=36.5u
+
+* SLOW-RANGE COMPENSATION
+* In the slow range C1 in series with the pair's gates is most of the output's load, so the
+* second pole sits lower there. A second branch with its own zero takes the margin back, where
+* the clock leaves the loop four times the bandwidth that it needs.
+XRZSA d1a rsa vss rppd w=1u l=31u                                                               ; 8 kOhm, zero of the slow branch
+XRZSB d1b rsb vss rppd w=1u l=31u
+XMSLA rsa fastb zsa vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u       ; about 150 Ohm at ss_cold
+XMSLB rsb fastb zsb vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XCSLA zsa outn cap_cmim w=28u l=28u                                                             ; 1.2 pF
+XCSLB zsb outp cap_cmim w=28u l=28u
+XMTLA zsa fast outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; shorts the idle capacitor
+XMTLB zsb fast outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * COMMON-MODE SENSE AT FB
 * Each sense resistor is eight 48.385 um bars in series (200 kOhm, light load on the output),
@@ -147,7 +160,7 @@ XSS3 s3t vg fb s3 s3b vss i1_switch wsw=6u
 .ends i1_bank
 
 .subckt integrator1 inp inn resp resn vgp vgn outp outn fbp fbn fast fastb trim0 trim1 trim2 trim3 t0b t1b t2b t3b s0 s1 s2 s3 s0b s1b s2b s3b reset vcm ibias vdd vss
-XOTA vgp vgn outp outn fbp fbn vcm ibias vdd vss ota1
+XOTA vgp vgn outp outn fbp fbn fast fastb vcm ibias vdd vss ota1
 
 * INPUT RESISTORS
 * Each side is eight 48.095 um bars in series, 100 kOhm like the single bar of R_dac1, so that the

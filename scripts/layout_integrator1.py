@@ -7,12 +7,13 @@ OUT = "build/layout/integrator1.gds"
 # DEVICE SIZES (nm), as in the schematic
 MOS = {  # name: (w, l, ng); a device drawn in pieces gets the same w and ng in each piece
     "XMB": (8000, 1000, 1), "XMT": (32000, 1000, 4), "XMBN": (8000, 1000, 1), "XMBC": (8000, 1000, 1),
-    "XM1A": (50000, 2000, 5), "XM1B": (50000, 2000, 5),  # two pieces each, common centroid
+    "XM1A": (120000, 2000, 12), "XM1B": (120000, 2000, 12),  # two pieces each, common centroid
     "XMCA": (8000, 1000, 2), "XMCB": (8000, 1000, 2),  # two pieces each
-    "XMLA": (8000, 4000, 2), "XMLB": (8000, 4000, 2), "XMKA": (8000, 4000, 2), "XMKB": (8000, 4000, 2),
-    "XMNN": (16000, 4000, 4), "XMNC": (1000, 1000, 1),
-    "XM2A": (24000, 2000, 6), "XM2B": (24000, 2000, 6),
-    "XMP2A": (64000, 2000, 8), "XMP2B": (64000, 2000, 8),  # two pieces each
+    "XMLA": (12000, 6000, 2), "XMLB": (12000, 6000, 2), "XMKA": (8000, 4000, 2), "XMKB": (8000, 4000, 2),
+    "XMNN": (24000, 6000, 4), "XMNC": (1000, 1000, 1),
+    "XM2A": (48000, 2000, 12), "XM2B": (48000, 2000, 12),
+    "XMP2A": (64000, 2000, 8), "XMP2B": (64000, 2000, 8),  # four pieces each, for the latch-up tap spacing
+    "XMSLA": (10000, 130, 2), "XMSLB": (10000, 130, 2),
     "XMET": (16000, 1000, 2), "XME1": (20000, 500, 2), "XME2": (20000, 500, 2),
     "XMD1": (16000, 4000, 4), "XMD2": (16000, 4000, 4),
     "XMRO": (20000, 130, 4), "XMRV": (10000, 130, 2), "TIE": (500, 130, 1),
@@ -21,10 +22,12 @@ SWITCH = {"f0": 500, "f1": 500, "f2": 1000, "f3": 2000, "sl": 20000, "s0": 1000,
 RES = {  # name: (w, l, bars)
     "RIP": (1000, 48095, 8), "RIN": (1000, 48095, 8), "RTAP": (1000, 38420, 2), "RTAN": (1000, 38420, 2),
     "RTB": (2000, 14230, 1), "RTVP": (500, 45950, 16), "RTVN": (500, 45950, 16),
-    "RSA": (500, 48385, 8), "RSB": (500, 48385, 8), "RZA": (1000, 15500, 1), "RZB": (1000, 15500, 1),
+    "RSA": (500, 48385, 8), "RSB": (500, 48385, 8), "RZA": (1000, 11600, 1), "RZB": (1000, 11600, 1),
+    "RZSA": (1000, 31000, 1), "RZSB": (1000, 31000, 1),
 }
 UNIT = 10910  # C1 unit capacitor
-MILLER = 34600
+MILLER = 36500
+SLOW_MILLER = 28000
 FEEDFORWARD = 14090
 
 # C1 array: slices in fill order with their unit counts, filled column by column
@@ -240,6 +243,7 @@ def resistors():
     items += chain("RTB", "tp", "tn", "")
     items += interleave(chain("RTVP", "tp", "vgp", "vp"), chain("RTVN", "tn", "vgn", "vn"))
     items += interleave(chain("RZA", "d1a", "za", ""), chain("RZB", "d1b", "zb", ""))
+    items += interleave(chain("RZSA", "d1a", "rsa", ""), chain("RZSB", "d1b", "rsb", ""))
     return items
 
 
@@ -262,6 +266,8 @@ def nmos_row():
         device("XMD1", "cmc", "cmc", "vss"), device("XMD2", "cmd", "cmd", "vss"),
         device("XM2A", "outn", "d1a", "vss"), device("XM2B", "outp", "d1b", "vss"),
         device("XMRO", "outp", "reset", "outn"), device("XMRV", "vgp", "reset", "vgn"),
+        device("XMSLA", "zsa", "fastb", "rsa"), device("XMSLB", "zsb", "fastb", "rsb"),
+        device("XMTLA", "zsa", "fast", "outn", MOS["TIE"]), device("XMTLB", "zsb", "fast", "outp", MOS["TIE"]),
     ]
     return items
 
@@ -274,6 +280,8 @@ def pmos_row():
         device("XM1B", "d1b", "vgn", "tail"), device("XM1A", "d1a", "vgp", "tail"),
         device("XMET", "etail", "ibias", "vdd"),
         device("XME1", "cmc", "cms", "etail"), device("XME2", "cmd", "vcm", "etail"),
+        device("XMP2A", "outn", "ibias", "vdd"), device("XMP2B", "outp", "ibias", "vdd"),
+        device("XMP2B", "outp", "ibias", "vdd"), device("XMP2A", "outn", "ibias", "vdd"),
         device("XMP2A", "outn", "ibias", "vdd"), device("XMP2B", "outp", "ibias", "vdd"),
         device("XMP2B", "outp", "ibias", "vdd"), device("XMP2A", "outn", "ibias", "vdd"),
     ]
@@ -386,6 +394,7 @@ def array(blk, x0, y0):
 def capacitors(blk, channel, x):
     """Miller and feed-forward capacitors beside the resistors, their plates up into its channel."""
     for top_net, bottom_net, size in (("za", "outn", MILLER), ("zb", "outp", MILLER),
+                                      ("zsa", "outn", SLOW_MILLER), ("zsb", "outp", SLOW_MILLER),
                                       ("fbp", "cms", FEEDFORWARD), ("fbn", "cms", FEEDFORWARD)):
         found, x = capacitor(blk, size, x, channel.y0 - 6000 - size)
         nets = {"top": top_net, "bottom": bottom_net}
