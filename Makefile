@@ -76,7 +76,7 @@ CROSSING_JOBS ?= 2
 crossings: crossings-blocks crossings-loop
 
 crossings-blocks: all
-	$(MAKE) --no-print-directory crossing-runs BENCHES="ota1_loop ota2_loop comparator startup"
+	$(MAKE) --no-print-directory crossing-runs BENCHES="ota1_loop ota2_loop comparator startup input_noise"
 
 crossings-loop: all
 	$(MAKE) --no-print-directory crossing-runs BENCHES=loop_fast

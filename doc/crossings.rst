@@ -633,3 +633,116 @@ loop_fast at +0.5 FS:
 Every loop run finished. slow_bcs_cold, which stopped in the solver on commit 6af2f7c, now runs
 through, and reset_cm2 at slow_bcs_hot is 14.8 mV where it read 111.3 mV before OTA 2's repair.
 model_agreement has no figure, since there is no model yet.
+
+OTA 1 resized for noise
+-----------------------
+
+OTA 1 now has a 480 um2 input pair, larger fixed load halves, twice the second-stage current and a
+slow-range compensation branch (Design failures, "OTA 1 above its noise budget" and "Phase margin
+lost to the wider input pair"). We ran
+``signoff sim crossings/godelta_crossings.toml ota1_loop --corner CROSSING`` and the same for
+input_noise at each crossing on the circuits, layout and benches of commit 9b3fdc9, with
+integrator 1 extracted from its layout and every other block from its schematic. The ss_cold row
+of ota1_loop comes from ``signoff sim signoff/godelta.toml`` on the same tree. Figures are slow
+range / fast range, with the gain from the slow range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 16 12
+
+   * - Crossing
+     - Gain (60 min)
+     - Margin (55 min)
+     - CM margin (45 min)
+     - Unity gain
+     - Verdict
+   * - ss_cold
+     - 77.3 dB
+     - 84.3 / 79.2 deg
+     - 79.2 / 76.1 deg
+     - 17.4 / 20.5 MHz
+     - met
+   * - fast_hot_low
+     - 66.6 dB
+     - 67.0 / 63.7 deg
+     - 70.4 / 64.6 deg
+     - 24.6 / 26.8 MHz
+     - met
+   * - slow_bcs_cold
+     - 76.1 dB
+     - 73.0 / 69.7 deg
+     - 75.0 / 70.4 deg
+     - 23.8 / 25.3 MHz
+     - met
+   * - slow_bcs_hot
+     - 66.9 dB
+     - 68.0 / 65.1 deg
+     - 70.0 / 63.7 deg
+     - 23.3 / 24.6 MHz
+     - met
+   * - fast_wcs_cold
+     - 77.1 dB
+     - 84.0 / 78.4 deg
+     - 78.9 / 75.9 deg
+     - 17.8 / 21.7 MHz
+     - met
+   * - fast_wcs_hot
+     - 69.3 dB
+     - 78.4 / 72.3 deg
+     - 75.6 / 71.2 deg
+     - 19.1 / 23.0 MHz
+     - met
+
+input_noise, referred to the input, with the resistors' hand count of 4kTR and the rest, which is
+OTA 1's (22.4 uV limit in 20 Hz to 24 kHz):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14 16 12
+
+   * - Crossing
+     - 20 Hz to 24 kHz
+     - Resistors
+     - OTA 1
+     - 20 Hz to 96 kHz
+     - Verdict
+   * - ss_cold
+     - 16.49 uV
+     - 12.32 uV
+     - 10.96 uV
+     - 28.18 uV
+     - met
+   * - fast_hot_low
+     - 19.89 uV
+     - 14.78 uV
+     - 13.32 uV
+     - 33.78 uV
+     - met
+   * - slow_bcs_cold
+     - 15.56 uV
+     - 11.15 uV
+     - 10.85 uV
+     - 25.97 uV
+     - met
+   * - slow_bcs_hot
+     - 20.51 uV
+     - 14.78 uV
+     - 14.23 uV
+     - 34.27 uV
+     - met
+   * - fast_wcs_cold
+     - 16.06 uV
+     - 12.32 uV
+     - 10.30 uV
+     - 27.86 uV
+     - met
+   * - fast_wcs_hot
+     - 21.12 uV
+     - 16.33 uV
+     - 13.39 uV
+     - 36.71 uV
+     - met
+
+Slow MOS with wcs passives at 1.08 V and 125 C, the row input_noise_slow_hot, gave 21.72 uV
+(16.33 uV from the resistors). ota2_loop, the comparator, startup and loop_fast were not run
+again at the crossings.

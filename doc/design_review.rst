@@ -164,9 +164,14 @@ signoff/pending.
      - Bringing OTA 1 to its noise budget takes about twice the area in its input pair and loads,
        which endangers ota1_phase_margin (58.9° against 55° at ff_hot).
      - Serious
-     - The pair grows in width at L = 2 um, Cm, Rz and the second stage are retuned, and every
-       ota1 and integrator1 row is rerun on the extracted block.
-     - Later: input_noise_slow with the ota1 and integrator1 rows.
+     - The pair grew to 240 um by 2 um and the fixed load halves to 24 um by 6 um. The second stage
+       carries twice its current, Rz is 3 kOhm and Cm 2.0 pF, and a switched branch of 8 kOhm and
+       1.2 pF adds compensation in the slow range only, where C1 puts the pair's gate capacitance
+       on the output.
+     - input_noise_slow and input_noise_slow_hot with every ota1 and integrator1 row on the
+       extracted block. On commit 9b3fdc9 (signoff sim) input_noise read 18.0 / 16.5 / 19.9 uV at
+       tt / ss_cold / ff_hot and 21.7 uV at ss_cold with 125 C, the lowest ota1 margin 62.9 deg,
+       and ota1_loop met its rows at every crossing (doc/crossings.rst).
    * - D3
      - One loop run in 29 stopped with a timestep too small, and every change moved the stops. A
        tolerance change that ran the stopping decks through was no diagnosis, and some nodes were
@@ -184,8 +189,10 @@ signoff/pending.
      - A noise bench with its DAC resistors returned to VREF and VSS linearises an operating point
        with the virtual ground at 0.467 or 0.200 V.
      - Serious
-     - Each DAC resistor returns to 0.3 V, and the outputs' DC state is held near zero.
-     - Later: input_noise at the three corners.
+     - Each DAC resistor returns to 0.3 V, which puts the virtual ground at 0.333 V, and a run
+       whose outputs are more than 20 mV apart is refused.
+     - input_noise at the three corners, which prints vg_cm_v (0.333 V) and out_offset_mv (under
+       0.1 mV) on commit 9b3fdc9.
    * - D5
      - Merging fingers to ng = n drops (n-1)/n of the outer fringe capacitance that the kit's card
        divides by ng, 14% of a 100 um / 2 um PMOS's drain capacitance.
@@ -199,13 +206,16 @@ signoff/pending.
        alone put the fast-range stretch row out of reach.
      - Minor
      - OTA 1's share is budgeted at that crossing. The stretch row gates nothing.
-     - Later: input_noise at the crossing.
+     - input_noise_slow_hot (slow MOS, wcs passives, 1.08 V, 125 C), where the resistors' hand
+       count is 16.3 uV of 21.7 uV on commit 9b3fdc9, and input_noise at every crossing.
    * - D7
      - The pending list divided integrator1_ac's OTA noise by the loop's noise gain, where that
        bench's is 3.26.
      - Minor
-     - OTA 1's own noise there is 0.073e-9 V², as signoff/pending now says.
-     - Later: input_noise.
+     - OTA 1's own noise there is 0.073e-9 V². The estimate left signoff/pending when the loop's
+       own network got its bench.
+     - input_noise, whose post script splits the total into the resistors' hand count and OTA 1's
+       share at every run.
    * - D8
      - loop_fast printed offset_mv as the mean times full scale, 300 mV at +0.5 FS.
      - Minor

@@ -735,6 +735,54 @@ not in the modulator. The steps that follow a clock edge, where the gear run sto
 paced. In the .ci/run of commit 1fa27f3 on a clean clone, all 29 loop runs finished, the three at
 ss_cold and the 16 mismatch samples among them.
 
+OTA 1 above its noise budget
+----------------------------
+
+The first input_noise runs, on the extracted integrator 1 of commit 9313e20, gave 22.9 uV rms in
+20 Hz to 24 kHz at tt, 20.7 at ss_cold, 25.7 at ff_hot and 27.5 at ss_cold with 125 C, against
+22.4 uV. The resistors' thermal noise was 13.4 to 16.3 uV of it, so OTA 1 gave 0.28e-9 to
+0.49e-9 V2 at the input, about three quarters of it flicker. Scratch variants on the schematic
+at tt split that share: four times the input pair's area took OTA 1 from 0.345e-9 to 0.109e-9 V2,
+four times the loads' area only to 0.270e-9, and a larger cascode changed nothing. Fix: an input
+pair of 240 um by 2 um (480 um2 a side, 2.4 times the first) and fixed load halves of 24 um by
+6 um at the CM-controlled halves' W/L. Growing the CM-controlled halves as well took OTA 1's
+common-mode margin at ff_hot from 67 to 47 degrees on the schematic, for 0.02e-9 V2 less noise
+at the hot crossing, so they stay 16 um by 4 um.
+
+Phase margin lost to the wider input pair
+-----------------------------------------
+
+With a 300 um pair and nothing else changed, ota1_loop at ff_hot in the slow range fell from
+65.4 to 35.3 degrees on the schematic, with the crossover moving only from 38 to 37 MHz. The
+pair's gate capacitance sits at the virtual ground, and C1 (23.8 pF in the slow range) puts it
+in series on the output, where it is most of the load, so the second pole fell. In a scratch copy
+3 pF from each virtual ground to VDD alone cost 10 degrees. Three mends failed on the schematic:
+
+- more Miller capacitance alone held ff_hot at 52 degrees with 2.6 pF, but pulled the fast range's
+  crossover at ss_cold from 21.6 to 17.7 MHz,
+- twice the second-stage current with the 4 kOhm zero resistor put the crossover at 68 MHz and
+  left 8 degrees,
+- the Miller capacitor returned to the cascode source (indirect compensation) oscillated in
+  every variant, with crossovers of 70 to 106 MHz.
+
+Fix: twice the second-stage current (about 180 uA a side at tt), a 3 kOhm zero resistor and
+2.0 pF, and a second branch of 8 kOhm and 1.2 pF that a switch connects in the slow range only,
+where C1 loads the output most and the clock needs a quarter of the bandwidth. On the extracted
+block the lowest differential margin became 62.9 degrees at the locked corners (59.1 before) and
+63.7 degrees at the crossings (59.4 before), the lowest common-mode margin at the crossings 63.7
+degrees (55.5 before), and the fast range's crossover at ss_cold rose from 19.0 to 20.5 MHz. The slow range's crossover fell by about 6 MHz at each corner, to 17.4 MHz at
+ss_cold. The supply current at tt rose from 0.672 to 0.844 mA (loop_fast, +0.5 FS, signoff sim
+on the resized circuit).
+
+Integrated noise of ngspice's noise analysis
+--------------------------------------------
+
+ngspice's inoise_total read 2.3e-5 V2 on the input_noise deck, where the input-referred spectrum
+that the same run wrote integrates to 5.2e-10 V2, and onoise_total read 1.3e-2 V2. The spectrum
+itself matches the earlier hand runs (1.5 uV per root Hz at 20 Hz, 0.10 at 20 kHz). Fix: the post
+script integrates the squared spectrum between the band edges, from a decade sweep that runs
+past both, since ngspice ends a decade sweep short of its last frequency.
+
 Whole-loop CPU time with the extracted integrator 1
 ---------------------------------------------------
 
