@@ -51,3 +51,9 @@ XMOD inp inn clk rst_n range t0 t1 t2 t3 dout vref vdd 0 modulator
 Epace pace 0 xmod.decision 0 1
 Rpace pace pacec 10
 Cpace pacec 0 10p
+
+* EDGE MARKER, NOT PART OF THE MODULATOR
+* Each loop deck also has a source on its own (Vedge) whose corners fall 0.3 ns ahead of every
+* clock edge and on the edge. After a breakpoint ngspice takes a tenth of the step before it, and
+* from the clock's rising breakpoint it once took 509 ps across the 0.2 ns edge, where Newton ran
+* away (doc/failures.rst). The corner ahead keeps the step into each edge short.

@@ -783,6 +783,28 @@ itself matches the earlier hand runs (1.5 uV per root Hz at 20 Hz, 0.10 at 20 kH
 script integrates the squared spectrum between the band edges, from a decade sweep that runs
 past both, since ngspice ends a decade sweep short of its last frequency.
 
+Loop run stopped at a rising clock edge
+---------------------------------------
+
+The first CI with the resized OTA 1 (commit 2c7ff6e) stopped loop_fast at ss_cold and 0 FS at
+10.6201 us with a timestep too small, exactly at the start of a rising clock edge. A rerun of
+signoff's deck by hand stopped at the same point. A record of every Newton iterate from
+10.6195 us, read with an OSDI wrapper outside the project, showed that the point on the
+breakpoint converged in three iterations, and that the next attempt was a step of 509 ps, a
+tenth of the 5.09 ns step before the breakpoint, across the whole 0.2 ns edge. In it the
+register, the comparator's clock stage and a Cc driver moved by volts from one iteration to the
+next, the iterates reached 3e26 V after 51 iterations and NaN in 1916 of 2429 unknowns at the
+52nd, and every shorter step from there stayed NaN, as in the earlier stop after a decision.
+Each of three bench variants ran the deck through (a pacer on the register's output, clock edges
+of 0.4 ns, a step cap of Ts/32), and a pacer on the buffered clock moved the stop to the rising
+edge at 8.83 us.
+
+Fix: each loop deck has a source of its own whose corners fall 0.3 ns ahead of each clock edge
+and on it. The step then shortens into every edge (30, 60, 120 and 90 ps at the edge that
+stopped), and the first step from the edge was 1.6 ps. The stopping deck ran through, and so did
+ss_cold at -0.5 and +0.5 FS. At tt and 0 FS the marker added 16% time points and 4.4% CPU time
+(492 against 472 s, five runs at once).
+
 Whole-loop CPU time with the extracted integrator 1
 ---------------------------------------------------
 

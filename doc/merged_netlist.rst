@@ -2,7 +2,7 @@ Merged extraction of integrator 1
 =================================
 
 Magic writes one MOS instance for each drawn finger and one cap_cmim for each drawn MIM unit,
-so the extracted integrator 1 holds 162 transistors where its schematic has 61, and 420 MIM
+so the extracted integrator 1 holds 240 transistors where its schematic has 65, and 422 MIM
 units, each with an internal node behind the kit's 55 mOhm. Every bench that simulates the
 extracted block, the whole loop included, evaluates each of them at every iteration. With
 capacitance-only extraction the fingers of one device share all four nets, and the units of
@@ -50,13 +50,13 @@ A finger without source area therefore merges only with others like it.
 Results
 -------
 
-The figures below come from the extracted layout of integrator 1 with the shared bank decoder,
-made by ``make all`` on the tree of commit a552104, whose merge takes 162 MOS to 61 and 420 MIM
-units to 26. The merged netlist is the default, and ``-D merged_netlist=`` simulates Magic's
-netlist instead::
+The figures below come from the extracted layout of integrator 1 with the resized OTA 1, made by
+``make all`` on the tree of commit 9b3fdc9, whose merge takes 240 MOS to 65 and 422 MIM units to
+28. The merged netlist is the default, and ``-D merged_netlist=`` simulates Magic's netlist
+instead::
 
-    signoff sim [-D merged_netlist=] signoff/godelta.toml ota1_loop --corner tt,ss_cold,ff_hot -j 2 --out /tmp/cmp/...
-    signoff sim [-D merged_netlist=] signoff/integrator1.toml integrator1_ac --corner tt,ss_cold,ff_hot -j 2 --out /tmp/cmp/...
+    signoff sim [-D merged_netlist=] signoff/godelta.toml ota1_loop --corner tt,ss_cold,ff_hot -j 3 --out /tmp/cmp/...
+    signoff sim [-D merged_netlist=] signoff/integrator1.toml integrator1_ac --corner tt,ss_cold,ff_hot --out /tmp/cmp/...
 
 Each cell gives the merged netlist's figure first and Magic's second. In ota1_loop every other
 block is its schematic.
@@ -75,61 +75,61 @@ block is its schematic.
      - op_offset_mv
    * - tt
      - slow
-     - 71.808 / 71.808
-     - 68.999 / 68.999
-     - 26.44 / 26.44
-     - 70.654 / 70.654
-     - 4.9965 / 4.9965
-     - 41.791 / 41.791
-     - 9e-08 / 6.8e-07
+     - 74.884 / 74.884
+     - 77.118 / 77.118
+     - 20.451 / 20.451
+     - 75.816 / 75.816
+     - 3.0167 / 3.0167
+     - 39.925 / 39.925
+     - 2.2e-07 / 1.79e-06
    * - tt
      - fast
-     - 71.812 / 71.812
-     - 76.892 / 76.893
-     - 22.086 / 22.086
-     - 70.482 / 70.482
-     - 5.0211 / 5.0211
-     - 32.77 / 32.77
-     - 1.2e-07 / 9.2e-07
+     - 74.886 / 74.886
+     - 72.083 / 72.083
+     - 23.907 / 23.907
+     - 71.84 / 71.841
+     - 4.4374 / 4.4374
+     - 32.487 / 32.487
+     - 7.3e-07 / 5.6e-07
    * - ss_cold
      - slow
-     - 73.965 / 73.965
-     - 76.493 / 76.493
-     - 23.059 / 23.059
-     - 75.385 / 75.385
-     - 3.9321 / 3.9321
-     - 41.711 / 41.711
-     - 8.6e-07 / 1.05e-06
+     - 77.312 / 77.312
+     - 84.29 / 84.29
+     - 17.382 / 17.382
+     - 79.194 / 79.194
+     - 2.3736 / 2.3736
+     - 39.857 / 39.857
+     - 2.4e-07 / 7.7e-07
    * - ss_cold
      - fast
-     - 73.974 / 73.974
-     - 83.289 / 83.289
-     - 19.092 / 19.092
-     - 75.156 / 75.156
-     - 3.9575 / 3.9575
-     - 32.884 / 32.884
-     - 3.3e-07 / 3.1e-07
+     - 77.317 / 77.317
+     - 79.174 / 79.174
+     - 20.525 / 20.526
+     - 76.063 / 76.063
+     - 3.5308 / 3.5308
+     - 32.694 / 32.694
+     - 1.6e-07 / 1.38e-06
    * - ff_hot
      - slow
-     - 65.454 / 65.454
-     - 59.06 / 59.06
-     - 30.847 / 30.847
-     - 63.184 / 63.184
-     - 6.4173 / 6.4173
-     - 42.421 / 42.421
-     - 8.842e-05 / 8.486e-05
+     - 67.807 / 67.807
+     - 66.506 / 66.506
+     - 25.398 / 25.398
+     - 70.905 / 70.905
+     - 3.9249 / 3.9249
+     - 40.468 / 40.468
+     - 8.673e-05 / 8.878e-05
    * - ff_hot
      - fast
-     - 65.446 / 65.446
-     - 68.349 / 68.349
-     - 26.027 / 26.027
-     - 63.02 / 63.02
-     - 6.4506 / 6.4506
-     - 32.976 / 32.976
-     - 8.958e-05 / 8.752e-05
+     - 67.804 / 67.804
+     - 62.926 / 62.926
+     - 27.951 / 27.952
+     - 65.339 / 65.339
+     - 5.6607 / 5.6607
+     - 32.558 / 32.558
+     - 8.889e-05 / 8.933e-05
 
 The two netlists agree in every ota1_loop figure to the digits printed, except a last digit of
-the fast-range margin at tt and the operating-point offset, which stays below 0.1 µV on both.
+some margins and crossovers and the operating-point offset, which stays below 0.1 µV apart.
 Every ota1 row is met on both.
 
 .. list-table::
@@ -141,29 +141,33 @@ Every ota1 row is met on both.
      - out_cm_v
      - vg_cm_v
    * - tt
-     - 68.858 / 68.852
-     - 0.00066 / 0.0055
-     - 0.38925 / 0.38924
-     - 0.32312 / 0.32299
+     - 72.854 / 72.844
+     - 0.00040322 / -1.8397e-05
+     - 0.3895 / 0.3895
+     - 0.32313 / 0.32298
    * - ss_cold
-     - 71.028 / 71.02
-     - -0.00081 / 0.019
-     - 0.38317 / 0.38316
-     - 0.32312 / 0.32297
+     - 75.321 / 75.309
+     - 9.973e-05 / -0.0044777
+     - 0.38364 / 0.38363
+     - 0.32312 / 0.32296
    * - ff_hot
-     - 62.375 / 62.367
-     - -0.028 / -0.033
-     - 0.39922 / 0.39922
-     - 0.32319 / 0.32307
+     - 65.296 / 65.283
+     - -0.037706 / -0.027588
+     - 0.39845 / 0.39845
+     - 0.3232 / 0.32307
 
-integrator1_gain is met on both (62.3748 dB and 62.3669 dB at ff_hot, against 60 dB). The
-0.13 mV between the vg common modes comes from the bench, not the merge: integrator1_ac puts a
-1e10 Ohm shunt on every node, and Magic's netlist has an internal node behind each of its 420
+integrator1_gain is met on both (65.296 dB and 65.283 dB at ff_hot, against 60 dB). The
+0.13 to 0.16 mV between the vg common modes comes from the bench, not the merge: integrator1_ac puts a
+1e10 Ohm shunt on every node, and Magic's netlist has an internal node behind each of its 422
 MIM units, each with its own shunt. The 78 units on one slice node put 0.13 GOhm on it there,
 and a single merged unit 10 GOhm.
 
-The earlier merge of the MOS fingers alone was compared in the same way on the layout of commit
-ce5f26e, before the shared bank decoder, and agreed with Magic's netlist to the same digits.
+input_noise on Magic's netlist read 18.017, 16.494 and 19.913 uV rms in 20 Hz to 24 kHz at tt,
+ss_cold and ff_hot, against 18.012, 16.489 and 19.908 uV on the merged one.
+
+The earlier merges were compared in the same way on the layouts of commits ce5f26e (fingers
+only) and a552104 (fingers and MIM units, before the resized OTA 1), and agreed with Magic's
+netlist to the same digits.
 
 Simulation time
 ---------------
