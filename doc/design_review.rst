@@ -181,9 +181,11 @@ signoff/pending.
        comparator). The clock is buffered inside the modulator, and the benches give the clock pin
        its pad capacitance. A record of Newton's iterates put the stop in one update that ran
        ctrl's register to NaN within a 220 ps step after a decision, from which ngspice retries
-       every smaller step; the loop benches pace the step at each decision edge. Every loop run
-       must finish at the default charge tolerance.
-     - All 29 loop runs in CI. In the .ci/run of commit 1fa27f3 all 29 finished, and offset_sigma
+       every smaller step; the loop benches pace the step at each decision edge. A later stop
+       came from a 509 ps step across a rising clock edge, and each loop deck now has a breakpoint
+       0.3 ns ahead of every clock edge. Every loop run must finish at the default charge
+       tolerance.
+     - All 29 loop runs in CI. In the .ci/run of commit b925622 all 29 finished, and offset_sigma
        was read from all 16 samples.
    * - D4
      - A noise bench with its DAC resistors returned to VREF and VSS linearises an operating point

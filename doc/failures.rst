@@ -828,8 +828,16 @@ repairs cost some back:
 
 With all of these, the .ci/run of commit 1fa27f3 took 36 min 4 s on 8 cores and 243.4 CPU
 minutes, against 36 min 46 s and 243.8 for commit b0cc043, whose two ss_cold runs stopped early.
-Its loop runs took 429 to 551 CPU s each with eight at once (README, CPU time). The 30-minute aim
-on 8 cores and the 100 minutes planned on 2 are missed, and stand in signoff/pending.
+Its loop runs took 429 to 551 CPU s each with eight at once.
+
+The edge marker of the stop at a rising clock edge (above) took the .ci/run of commit b925622 to
+48 min 23 s and 324.8 CPU minutes, with loop runs of 491 to 747 CPU s (README, CPU time). The
+first CI with the resized OTA 1, commit 2c7ff6e, without the marker, had taken 35 min 53 s and
+244.1 CPU minutes with one run stopped at a third of its length. A marker 1 ns ahead of the
+rising edge only, whose falling corner lands on the clock's own corners, gave 7 to 8.5% fewer
+time points than the marker taken in hand runs of loop_fast at tt and ff_hot and loop_slow at tt,
+but it was not run in a whole CI, so it was not taken. The 30-minute aim on 8 cores and the 100
+minutes planned on 2 are missed, and stand in signoff/pending.
 
 Before these savings, single loop runs at +0.5 FS (-0.5 FS at ss_cold in the fourth column) took
 the user CPU times below, from signoff sim or hand runs of its decks, while other runs shared the

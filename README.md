@@ -53,47 +53,74 @@ this synchroniser.
 ## Results
 
 The figures come from `signoff run signoff/godelta.toml` and `signoff run
-signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 1fa27f3 with an
+signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit b925622 with an
 empty HOME (exit 0, SIGNOFF OPEN for godelta). Integrator 1 is simulated from its extracted layout
 (capacitance only, the fingers of each device and the units of each MIM slice merged) in every
 run, and every other block from its schematic with junction areas and estimated wire loads. No
-figure comes from the model yet. godelta passed 27 of 34 items: the 7 rows of the model and the
+figure comes from the model yet. godelta passed 29 of 36 items: the 7 rows of the model and the
 logic are not built and stand in signoff/pending. All 29 loop runs finished, the 16 mismatch
 samples among them. integrator1 signed off with SIGNOFF PASS.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
 |---|---|---|---|
-| dc_fast_tt | ≤ 1 % FS | 0.049 / 0.012 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
-| dc_fast | ≤ 1 % FS | worst 0.220 % FS (ss_cold, +0.5 FS); ss_cold 0.159 / 0.098 / 0.220, ff_hot 0.073 / 0 / 0.073 | loop_fast |
-| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.024 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
-| range_change | ≤ 1 % FS | 0.012 % FS (tt, +0.5 FS) | loop_range |
-| supply_current | ≤ 1.8 mA | 0.672 mA (tt) | loop_fast |
-| offset_sigma (stretch) | ≤ 2 mV | 1.13 mV over all 16 samples | loop_fast |
-| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.821 / 0.818 / 0.811 (lowest of the inputs run) | loop_fast |
-| eld_step_slow | 0.6 to 1.4 | 0.938 (tt) | loop_slow |
-| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 18.4 mV (ss_cold, +0.5 FS) and 0.30 mV (ss_cold, -0.5 FS) | loop_fast |
-| reset_cm1, reset_cm2 | ≤ 50 mV | worst 21.6 mV and 23.9 mV (ss_cold, -0.5 FS) | loop_fast |
-| reset rows, slow range | as above | worst 3.4, 0.06, 16.8 and 14.7 mV (tt) | loop_slow |
-| ota1_gain (extracted) | ≥ 60 dB | 71.8 / 74.0 / 65.5 dB | ota1_loop |
-| integrator1_gain (extracted, block alone) | ≥ 60 dB | 68.9 / 71.0 / 62.4 dB | integrator1_ac |
-| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 69.0, 76.9 / 76.5, 83.3 / 59.1, 68.3° | ota1_loop |
-| ota1_cm_phase_margin (extracted) | ≥ 45° | 70.5 / 75.2 / 63.0° (lower range) | ota1_loop |
+| dc_fast_tt | ≤ 1 % FS | 0.024 / 0.024 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
+| dc_fast | ≤ 1 % FS | worst 0.226 % FS; ss_cold 0.146 / 0.049 / 0.226, ff_hot 0.049 / 0.000 / 0.049 | loop_fast |
+| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.012 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
+| range_change | ≤ 1 % FS | 0.024 % FS (tt, +0.5 FS) | loop_range |
+| supply_current | ≤ 1.8 mA | 0.845 mA (tt) | loop_fast |
+| offset_sigma (stretch) | ≤ 2 mV | 0.84 mV over all 16 samples | loop_fast |
+| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.824 / 0.820 / 0.813 (lowest of the inputs run) | loop_fast |
+| eld_step_slow | 0.6 to 1.4 | 0.937 (tt) | loop_slow |
+| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 36.1 mV and 1.00 mV (ss_cold, +0.5 FS) | loop_fast |
+| reset_cm1, reset_cm2 | ≤ 50 mV | worst 21.3 mV and 24.5 mV (ss_cold, +0.5 FS) | loop_fast |
+| reset rows, slow range | as above | worst 6.6, 0.02, 14.6 and 14.6 mV (tt) | loop_slow |
+| input_noise_slow (estimate, extracted), 20 Hz to 24 kHz | ≤ 22.4 uV rms | 18.01 / 16.49 / 19.91 uV rms | input_noise |
+| input_noise_slow_hot (estimate) | ≤ 22.4 uV rms | 21.72 uV rms (ss_cold at 125 C) | input_noise |
+| ota1_gain (extracted) | ≥ 60 dB | 74.9 / 77.3 / 67.8 dB | ota1_loop |
+| integrator1_gain (extracted, block alone) | ≥ 60 dB | 72.9 / 75.3 / 65.3 dB | integrator1_ac |
+| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 77.1, 72.1 / 84.3, 79.2 / 66.5, 62.9° | ota1_loop |
+| ota1_cm_phase_margin (extracted), slow, fast range | ≥ 45° | 75.8, 71.8 / 79.2, 76.1 / 70.9, 65.3° | ota1_loop |
 | ota2_phase_margin | ≥ 55° | 81.3 / 93.1 / 69.8° (lower range) | ota2_loop |
 | ota2_cm_phase_margin | ≥ 45° | 64.8 / 70.1 / 59.2° (lower range) | ota2_loop |
-| ota2_cm_phase_margin_hot | ≥ 45° | 64.7° (ss_cold at 125 C, lower range) | ota2_loop |
+| ota2_cm_phase_margin_hot | ≥ 45° | 64.8° (ss_cold at 125 C, lower range) | ota2_loop |
 | comparator_delay | ≤ 2 ns | 1.051 ns (ss_cold) | comparator |
 | comparator_decisions_hot | 0 errors | 0 (ff_hot at 1.08 V, 0.65 V common mode) | comparator |
 | bias_startup_current | ≥ 4 uA | 10.0 / 6.71 / 17.2 uA | startup |
 | bias_startup_time | ≤ 20 us | 0 us at every corner (inside 2% before VDD reaches 90%) | startup |
 | bias_startup_time_hot | ≤ 20 us | 0 us (ss_cold at 125 C, 2 ms ramp) | startup |
-| integrator1_area | reported | 153,842 um² | layout |
+| integrator1_area | reported | 161,375 um² | layout |
 | integrator1 drc, lvs | 0 errors, match | 0 errors, match | signoff |
 
 The rows of the model (sndr_slow, sndr_fast, model_agreement) and of the logic's bench and flow
 are not built yet. Rows that are not built or not met stand in signoff/pending with their
-reasons, and doc/crossings.rst holds the crossing runs, made before the shared bank decoder, the
-leakage ties, the clock buffer, the merged extraction and the loop benches' step pacer. doc/merged_netlist.rst compares ota1_loop and integrator1_ac on
+reasons, and doc/crossings.rst holds the crossing runs. Those of ota1_loop and input_noise were
+rerun on the resized OTA 1, and the others were made before the shared bank decoder, the leakage
+ties, the clock buffer, the merged extraction, the loop benches' step pacer and edge marker, and
+the resized OTA 1. doc/merged_netlist.rst compares ota1_loop and integrator1_ac on
 Magic's netlist and on the merged one at the three corners.
+
+## Input noise
+
+The bench input_noise puts integrator 1 (extracted) in the loop's virtual-ground network: R_in,
+the T network from a held OTA 2 output and one DAC resistor returned to 0.3 V, the mean of VREF
+and VSS, which holds each virtual ground at its loop level of 0.333 V. Its .noise runs are
+referred to the modulator input and integrated over 20 Hz to 24 kHz (slow range) and 20 Hz to
+96 kHz (fast range). The figures are estimates: the loop's own noise gain is that of this
+linear network. A post script splits each total into a hand count of the resistors' 4kTR, from
+the resistances measured at the operating point, and the rest, which is OTA 1's. From the
+.ci/run of commit b925622 (uV rms):
+
+| Corner | 20 Hz to 24 kHz | Resistors | OTA 1 | 20 Hz to 96 kHz |
+|---|---|---|---|---|
+| tt | 18.01 | 13.39 | 12.05 | 30.66 |
+| ss_cold | 16.49 | 12.32 | 10.96 | 28.18 |
+| ff_hot | 19.91 | 14.78 | 13.34 | 33.77 |
+| ss_cold at 125 C | 21.72 | 16.33 | 14.32 | 37.18 |
+
+The limit is 22.4 uV rms (0.5e-9 V2) in the slow range. OTA 1 gives 0.12e-9 to 0.21e-9 V2 of
+it, against 0.28e-9 to 0.49e-9 V2 with the first input pair of 200 um2 a side. In 96 kHz the
+resistors alone give 25 to 33 uV, so the fast range's 72 dB stretch row stays out of reach with
+these resistor values. The crossing runs are in doc/crossings.rst.
 
 ## Running it
 
@@ -128,31 +155,32 @@ doc/merged_netlist.rst), `make layout-image` redraws doc/integrator1_layout.png,
 
 A whole-loop run is the longest simulation: loop_fast is 352 clocks at 12.288 MHz from a supply
 ramp, loop_slow the same number at 3.072 MHz, and the step is capped at a sixteenth of the
-period in both. Its CPU time follows the number of MOS instances and Newton iterations: on 6 us
+period in both. Its CPU time follows the number of MOS instances and time points: on 6 us
 of loop_fast, ngspice's own accounting put 83% of it in evaluating the devices, and a perf
-profile had put 55% in the PSP model. The loop holds 481 MOS instances with integrator 1's
-extracted fingers merged, and 2396 circuit equations with its MIM units merged as well.
+profile had put 55% in the PSP model. The loop holds 485 MOS instances with integrator 1's
+extracted fingers merged, and about 2430 circuit equations with its MIM units merged as well.
 
-CPU seconds of each loop run in the .ci/run of commit 1fa27f3 on a clean clone, read from the
+CPU seconds of each loop run in the .ci/run of commit b925622 on a clean clone, read from the
 ngspice processes every 5 s, while signoff ran eight at once:
 
 | Run | -0.5 FS | 0 FS | +0.5 FS |
 |---|---|---|---|
-| loop_fast, tt | 466 | 488 | 447 |
-| loop_fast, ss_cold | 545 | 551 | 510 |
-| loop_fast, ff_hot | 469 | 437 | 429 |
-| loop_fast, tt, 16 mismatch samples | | 435 to 508 | |
-| loop_slow, tt | 505 | 481 | 456 |
-| loop_range, tt | | | 518 |
+| loop_fast, tt | 590 | 601 | 543 |
+| loop_fast, ss_cold | 644 | 710 | 607 |
+| loop_fast, ff_hot | 542 | 491 | 560 |
+| loop_fast, tt, 16 mismatch samples | | 631 to 728 | |
+| loop_slow, tt | 724 | 685 | 672 |
+| loop_range, tt | | | 747 |
 
-That CI took 36 min 4 s on an otherwise idle machine with 8 cores, and 243.4 CPU minutes (233.0
-of them in the 29 loop runs). It misses the 30 minutes that CI aims at on 8 cores, and by the
-sum of its CPU times (about 122 minutes on 2 cores, an upper bound, because eight runs at once
-cost more CPU each than two) the 100 minutes planned there, so the CPU time stays in
-signoff/pending. The merged MIM units saved 9% on 6 us of loop_fast at tt (doc/merged_netlist.rst),
-and the step pacer that lets every loop run finish took about as much back: 4.5% more time points
-at tt and +0.5 FS, more at 0 FS, where the decision changes at almost every clock. The history of
-these figures is in doc/failures.rst.
+That CI took 48 min 23 s on an otherwise idle machine with 8 cores, and 324.8 CPU minutes (311.2
+of them in the 29 loop runs), against 36 min 4 s and 243.4 CPU minutes for commit 1fa27f3. Most
+of the rise comes from the edge marker that every loop deck now carries (doc/failures.rst, "Loop
+run stopped at a rising clock edge"): it adds about 16% time points, and the step after each
+clock edge starts from a few picoseconds. The resized OTA 1 adds four MOS instances and 33
+circuit equations. The CI misses the 30 minutes that it aims at on 8 cores, and the sum of its
+CPU times, scaled by the 0.67 that a CI held to two cores once took against eight, puts a 2-core
+run at about 110 minutes, over the 100 planned and under the 120-minute limit. The CPU time stays
+in signoff/pending, and its history is in doc/failures.rst.
 
 ## Files
 
