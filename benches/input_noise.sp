@@ -53,7 +53,7 @@ XR2P outp vg2 0 rppd w=1u l=386.65u
 XR2N outn vg2 0 rppd w=1u l=386.65u
 
 * OPERATING POINT
-* As in integrator1_ac, whose guesses are the ss_cold solution of the same block.
+* The bias guesses are integrator1_ac's ss_cold solution.
 .option rshunt=1e10 pivrel=1e-2 itl1=500
 .nodeset v(vgp)=0.333 v(vgn)=0.333 v(outp)=0.4 v(outn)=0.4 v(ib1)=0.536 v(vcm1)=0.4
 .nodeset v(xbias.ng)=0.380 v(xbias.pg)=0.586 v(xbias.casc)=0.509 v(xbias.ns)=0.064 v(xbias.n1)=0.163
