@@ -834,9 +834,9 @@ The edge marker of the stop at a rising clock edge (above) took the .ci/run of c
 48 min 23 s and 324.8 CPU minutes, with loop runs of 491 to 747 CPU s (README, CPU time). The
 first CI with the resized OTA 1, commit 2c7ff6e, without the marker, had taken 35 min 53 s and
 244.1 CPU minutes with one run stopped at a third of its length. A marker 1 ns ahead of the
-rising edge only, whose falling corner lands on the clock's own corners, gave 7 to 8.5% fewer
-time points than the marker taken in hand runs of loop_fast at tt and ff_hot and loop_slow at tt,
-but it was not run in a whole CI, so it was not taken. The 30-minute aim on 8 cores and the 100
+rising edge only, whose falling corner lands on the clock's own corners, gave 5 to 8.5% fewer
+time points than the marker taken in hand runs of six loop decks, and ran the deck that had
+stopped through, but it was not run in a whole CI, so it was not taken. The 30-minute aim on 8 cores and the 100
 minutes planned on 2 are missed, and stand in signoff/pending.
 
 Before these savings, single loop runs at +0.5 FS (-0.5 FS at ss_cold in the fourth column) took
