@@ -15,7 +15,7 @@ class BitstreamError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, min_rows=2):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -29,10 +29,10 @@ def read_wrdata(path):
         data = np.array(rows, dtype=float)
     except ValueError as error:
         raise BitstreamError(f"{path}: unparsed line ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 2:
+    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < min_rows:
         raise BitstreamError(f"{path}: {len(rows)} rows do not match {len(header)} columns")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BitstreamError(f"{path}: time is not increasing or a value is not finite")
+        raise BitstreamError(f"{path}: the scale is not increasing or a value is not finite")
     return {name: data[:, index] for index, name in enumerate(header)}
 
 

@@ -2,6 +2,8 @@ import math
 import os
 import sys
 
+from bitstream import BitstreamError, read_wrdata
+
 BOLTZMANN = 1.380649e-23
 SOURCE_OHMS = 50
 
@@ -10,17 +12,6 @@ SOURCE_OHMS = 50
 T_PORT_OVER_CM = (380e3 + 1 / (1 / 20e3 + 1 / 0.94e3)) / 400e3
 
 BANDS = {"slow": (20.0, 24e3), "fast": (20.0, 96e3)}
-
-
-def read_columns(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
-    if any(len(row) != len(names) or not all(math.isfinite(value) for value in row) for row in rows):
-        raise ValueError(f"{path} has a line that is short or not finite")
-    if not rows:
-        raise ValueError(f"{path} holds no data")
-    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
 
 
 # The resistors' thermal noise is a hand count of 4kTR from the resistances that the deck measured
@@ -54,11 +45,11 @@ def main(folder):
         raise ValueError("SIGNOFF_TEMP is not set")
     kelvin = float(temp) + 273.15
 
-    op = read_columns(os.path.join(folder, "input_noise_op.txt"))
+    op = read_wrdata(os.path.join(folder, "input_noise_op.txt"), min_rows=1)
     thermal = resistor_density(abs(op["r_in"][0]), abs(op["r_dac"][0]), abs(op["r_t_cm"][0]), kelvin)
 
     for name, (low, high) in BANDS.items():
-        spectrum = read_columns(os.path.join(folder, f"input_noise_{name}.txt"))
+        spectrum = read_wrdata(os.path.join(folder, f"input_noise_{name}.txt"))
         frequency, density = list(spectrum.values())[:2]
         total = band_power(frequency, density, low, high)
         resistors = thermal * (high - low)
@@ -74,6 +65,6 @@ def main(folder):
 if __name__ == "__main__":
     try:
         main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (OSError, KeyError, ValueError) as error:
+    except (BitstreamError, KeyError, ValueError) as error:
         print(f"noise_split: {error}", file=sys.stderr)
         sys.exit(1)
