@@ -10,9 +10,14 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CTRL_PORTS := clk rst_n decision bit bitb dout reset vdd vss
 
-.PHONY: all ctrl layout extracted layout-image logic-reset unit test signoff demo crossings crossings-blocks crossings-loop crossing-runs clean
+# The kit is reached only through PDK_ROOT, so every target stops here without it.
+ifeq ($(strip $(PDK_ROOT))$(filter clean,$(MAKECMDGOALS)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
 
-all: ctrl layout extracted
+.PHONY: all ctrl model layout extracted layout-image logic-reset unit test signoff demo crossings crossings-blocks crossings-loop crossing-runs clean
+
+all: ctrl model layout extracted
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: requirements.txt
@@ -30,6 +35,16 @@ build/ctrl/ctrl.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 build/circuits/ctrl.spice: build/ctrl/ctrl.v scripts/verilog_to_spice.py $(VENV)/.done
 	$(PYTHON) scripts/verilog_to_spice.py $< -o $@ --top ctrl --source rtl/ctrl.sv \
 		--ports "$(CTRL_PORTS)"
+
+# MODEL
+model: build/model/godelta_model
+
+build/model/godelta_model: model/godelta_model.sv model/driver.cpp
+	mkdir -p build/model
+	verilator --cc --exe --build -O3 -Wall -Wno-BLKSEQ -Wno-DECLFILENAME --Mdir build/model/obj \
+		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" -o godelta_model \
+		model/godelta_model.sv model/driver.cpp
+	cp build/model/obj/godelta_model $@
 
 # LAYOUT
 # The script runs every time, since it is quick and a copy of the project may hold an older GDS.
