@@ -26,7 +26,7 @@ std::FILE* trace_file = nullptr;
 const char* const kKeys[] = {
     "fs",      "vref",    "r_in",    "r_dac1",  "r_t",     "r2",      "r_dac2",   "c1",
     "c2",      "k0_step", "i_dac1_offset", "i_dac2_offset", "a0_1", "fc_1", "vos_1", "swing_1",
-    "a0_2",    "fc_2",    "vos_2",   "swing_2", "vos_cmp", "t_reg",
+    "a0_2",    "fc_2",    "vos_2",   "swing_2", "vos_cmp", "t_reg",   "half_gain_1", "half_gain_2",
 };
 
 struct Options {
@@ -156,16 +156,22 @@ int main(int argc, char** argv) {
     // An OTA is ideal where its gain or its loop bandwidth is given as zero. The loop bandwidth fc
     // is where the integrator's loop gain crosses unity, so the rate at which the output settles
     // is 2 pi fc plus the open-loop pole.
+    // The gain compression is a cubic in the output, a0 / (1 + 3 (y / y3)^2), which halves the gain
+    // at y3 / sqrt(3), the characterised half-gain level.
     const double a0[2] = {p.at("a0_1"), p.at("a0_2")};
     const double fc[2] = {p.at("fc_1"), p.at("fc_2")};
-    double gain_inv[2], rate[2];
+    const double half[2] = {p.at("half_gain_1"), p.at("half_gain_2")};
+    double gain_inv[2], rate[2], cubic[2];
     for (int i = 0; i < 2; i++) {
-        if (a0[i] < 0.0 || fc[i] < 0.0) fail("a0 and fc must not be negative");
+        if (a0[i] < 0.0 || fc[i] < 0.0 || half[i] <= 0.0) fail("a0 and fc must not be negative, half_gain must be positive");
         gain_inv[i] = a0[i] > 0.0 ? 1.0 / a0[i] : 0.0;
         rate[i] = fc[i] > 0.0 ? 2.0 * M_PI * fc[i] * (1.0 + gain_inv[i]) : 0.0;
+        cubic[i] = gain_inv[i] / (3.0 * half[i] * half[i]);
     }
     model->gain_inv1 = gain_inv[0];
     model->gain_inv2 = gain_inv[1];
+    model->cubic1 = cubic[0];
+    model->cubic2 = cubic[1];
     model->rate1 = rate[0];
     model->rate2 = rate[1];
     model->vos1 = p.at("vos_1");
@@ -176,11 +182,13 @@ int main(int argc, char** argv) {
 
     // TIME GRID
     const double dt = period / options.steps;
-    const long dac_step = std::lround(p.at("t_reg") / dt);
-    if (dac_step < 0 || dac_step >= options.steps / 2) fail("t_reg must lie within the first half period");
+    const double delay = p.at("t_reg") / dt;
+    const long dac_step = static_cast<long>(std::floor(delay));
+    if (delay < 0.0 || dac_step >= options.steps / 2) fail("t_reg must lie within the first half period");
     model->period = period;
     model->steps = options.steps;
     model->dac_step = static_cast<int>(dac_step);
+    model->dac_late = delay - dac_step;
 
     model->vin_dc = options.dc;
     model->tone_amp = options.tone_amp;

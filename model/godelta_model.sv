@@ -24,6 +24,8 @@ module godelta_model (
     // AMPLIFIERS AND QUANTIZER
     input  real  gain_inv1,  // 1/a0, zero for an ideal OTA
     input  real  gain_inv2,
+    input  real  cubic1,     // gain compression, vg error per V^3 of output
+    input  real  cubic2,
     input  real  rate1,      // closed-loop settling rate of each integrator, 1/s, zero for an ideal OTA
     input  real  rate2,
     input  real  vos1,
@@ -36,7 +38,8 @@ module godelta_model (
     // TIME GRID
     input  real  period,
     input  int   steps,      // per period, even
-    input  int   dac_step,   // sub-step at which the register's new bit reaches both DACs
+    input  int   dac_step,   // sub-step in which the register's new bit reaches both DACs
+    input  real  dac_late,   // share of that sub-step before it does
     input  logic record_steps, // hands every sub-step to the driver, for short runs
 
     output logic bit_out,    // register, from this rising edge on
@@ -55,7 +58,7 @@ module godelta_model (
   logic decision;        // comparator latch
   longint step_count;    // sub-steps since reset, for the input's phase
 
-  real dt, vg1, vg2, vin, t, hold1, hold2;
+  real dt, vg1, vg2, vin, t, hold1, hold2, current_dac;
 
   function automatic real clip(input real value, input real limit);
     if (value > limit) return limit;
@@ -63,7 +66,7 @@ module godelta_model (
     return value;
   endfunction
 
-  // Each OTA output relaxes towards -a0 (vg + vos) at its integrator's loop bandwidth. For a frozen
+  // Each OTA output relaxes towards -A (vg + vos) at its integrator's loop bandwidth. For a frozen
   // charge that is exact over the sub-step, so the grid need not resolve the OTA.
   function automatic real settle(input real y, input real target, input real hold);
     return target + (y - target) * hold;
@@ -94,15 +97,21 @@ module godelta_model (
 
       for (int k = 0; k < steps; k++) begin
         // REGISTER TO BOTH DACS
+        // The resistor DAC's charge in the edge's sub-step is split at the edge, so that a
+        // register delay shorter than a sub-step still counts.
+        current_dac = dac;
         if (k == dac_step) begin
           dac = registered ? 1.0 : -1.0;
           vcc = dac * vref;
+          current_dac = dac_late * current_dac + (1.0 - dac_late) * dac;
         end
 
         // OTA OUTPUTS
-        y1 = clip(settle(y1, -(q1 / c1 + vos1) / (1.0 + gain_inv1), hold1), swing1);
-        y2 = clip(settle(y2, -((q2 + cc * vcc) / (c2 + cc) + vos2) / (c2 / (c2 + cc) + gain_inv2), hold2),
-                  swing2);
+        // The input that an output needs grows as y/a0 (1 + cubic a0 y^2). The cubic part is taken
+        // at the last sub-step's output, a thousandth of the whole, so no iteration is needed.
+        y1 = clip(settle(y1, -(q1 / c1 + vos1 + cubic1 * y1 * y1 * y1) / (1.0 + gain_inv1), hold1), swing1);
+        y2 = clip(settle(y2, -((q2 + cc * vcc) / (c2 + cc) + vos2 + cubic2 * y2 * y2 * y2)
+                             / (c2 / (c2 + cc) + gain_inv2), hold2), swing2);
         if (y1 == swing1 || y1 == -swing1 || y2 == swing2 || y2 == -swing2) clips++;
 
         // QUANTIZER AT THE FALLING EDGE
@@ -120,10 +129,10 @@ module godelta_model (
         // The resonator is fed from OTA 2's output, which carries the Cc step.
         t = (step_count + 0.5) * dt;
         vin = vin_dc + tone_amp * $sin(2.0 * 3.14159265358979323846 * tone_hz * t) + noise;
-        q1 = q1 + dt * ((vin - vg1) / r_in - (dac * vref + vg1) / r_dac1 + (-y2 - vg1) / r_t + i_off1);
-        q2 = q2 + dt * ((y1 - vg2) / r2 + (dac * vref - vg2) / r_dac2 + i_off2);
+        q1 = q1 + dt * ((vin - vg1) / r_in - (current_dac * vref + vg1) / r_dac1 + (-y2 - vg1) / r_t + i_off1);
+        q2 = q2 + dt * ((y1 - vg2) / r2 + (current_dac * vref - vg2) / r_dac2 + i_off2);
 
-        if (record_steps) trace_step(step_count * dt, y1, y2, dac);
+        if (record_steps) trace_step((step_count + 0.5) * dt, y1, y2, dac);
         step_count++;
       end
       clipped <= clips;

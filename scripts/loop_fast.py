@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 import bitstream
-import characterise
 import model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,6 +36,8 @@ def decision_samples(data, edges):
 
 def model_beside(data, transistor_mean, folder):
     """The model at the same input, code and clocks; returns the model's figures."""
+    import characterise
+
     params = characterise.characterise(1, DEFAULT_CODE, dc_only=True)
     params["fs"] = FAST_CLOCK_HZ
     measured = params["k0_step"] / model.CC_OVER_C2
@@ -98,8 +99,8 @@ def main():
     try:
         data = bitstream.read_wrdata(str(folder / "loop.txt"))
         beside = model_beside(data, figures["mean"], folder / "model")
-    except (characterise.CharacteriseError, model.ModelError, bitstream.BitstreamError) as error:
-        print(f"loop_fast: no model figures: {error}", file=sys.stderr)
+    except Exception as error:
+        print(f"loop_fast: no model figures: {type(error).__name__}: {error}", file=sys.stderr)
         return 0
     for name, value in beside.items():
         print(f"{name} = {value:.6g}")

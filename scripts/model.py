@@ -24,7 +24,7 @@ STEP_NS = 1.3
 
 KEYS = ("fs", "vref", "r_in", "r_dac1", "r_t", "r2", "r_dac2", "c1", "c2", "k0_step",
         "i_dac1_offset", "i_dac2_offset", "a0_1", "fc_1", "vos_1", "swing_1",
-        "a0_2", "fc_2", "vos_2", "swing_2", "vos_cmp", "t_reg")
+        "a0_2", "fc_2", "vos_2", "swing_2", "vos_cmp", "t_reg", "half_gain_1", "half_gain_2")
 
 
 class ModelError(Exception):
@@ -43,7 +43,7 @@ def ideal(fs, vref=0.6, r_in=1e5, r2=1e5):
         "i_dac1_offset": 0.0, "i_dac2_offset": 0.0,
         "a0_1": 0.0, "fc_1": 0.0, "vos_1": 0.0, "swing_1": 10.0,
         "a0_2": 0.0, "fc_2": 0.0, "vos_2": 0.0, "swing_2": 10.0,
-        "vos_cmp": 0.0, "t_reg": 0.0,
+        "vos_cmp": 0.0, "t_reg": 0.0, "half_gain_1": 10.0, "half_gain_2": 10.0,
     }
 
 

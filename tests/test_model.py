@@ -14,6 +14,7 @@ SLOW = 3.072e6
 RECORD = 2 ** 18
 SETTLE = 1024
 DITHER_V2 = 1e-14
+SEEDS = tuple(range(1, 17))
 
 
 def ideal_records(folder, fs=SLOW, band=24e3):
@@ -21,7 +22,7 @@ def ideal_records(folder, fs=SLOW, band=24e3):
     amplitude = params["vref"] * 10 ** (-3 / 20)
     results = []
     for tone_bin in spectrum.prime_bins(20e3, fs, RECORD, 2):
-        for seed in ntf.SEEDS:
+        for seed in SEEDS:
             dither = np.random.default_rng(seed).normal(0.0, np.sqrt(DITHER_V2), SETTLE + RECORD)
             paths = model.run(params, folder, f"ideal_{tone_bin}_{seed}", RECORD, settle=SETTLE,
                               tone_amp=amplitude, tone_hz=tone_bin * fs / RECORD, noise=dither)
@@ -31,12 +32,13 @@ def ideal_records(folder, fs=SLOW, band=24e3):
 
 
 # IDEAL LOOP AGAINST THE DISCRETE-TIME NTF
-# Both sides are averages of eight records, since one record of either is a chaotic draw with
-# about 0.2 dB of standard deviation.
+# Both sides are averages of 32 records, sixteen seeds on each of the two bins. One record of
+# either is a chaotic draw with 0.25 to 0.36 dB of standard deviation, so an average of eight
+# still moves by about 0.13 dB, which the 0.3 dB bound cannot absorb.
 def test_ideal_model_gives_the_ntf_sqnr(tmp_path):
     model_sndr = spectrum.averaged_sndr(ideal_records(tmp_path))
     bins = spectrum.prime_bins(20e3, SLOW, RECORD, 2)
-    _, ntf_sndr = ntf.sqnr(bins, ntf.SEEDS, n=RECORD, settle=SETTLE, dither_v2=DITHER_V2 / 0.36)
+    _, ntf_sndr = ntf.sqnr(bins, SEEDS, n=RECORD, settle=SETTLE, dither_v2=DITHER_V2 / 0.36)
     print(f"ideal model {model_sndr:.3f} dB, discrete-time NTF {ntf_sndr:.3f} dB")
     assert abs(model_sndr - ntf_sndr) <= 0.3
 
