@@ -5,9 +5,10 @@ The plan was reviewed before any design work, by reading it against the specific
 concrete cases by hand and with a behavioural model of the loop. A second reading of the plan
 later added the cases S1 to S3. After the first build, ctrl lost its mode logic and the loop decks
 moved from KLU to the sparse solver, and that change was reviewed in the same way (C1 to C4).
-The corners-and-layout build was then measured and read against its plan (D1 to D8). The table keeps each case that held, the fix, and the test or run
-that covers it. "Later" marks a cover that needs a part not built yet. Those parts are listed in
-signoff/pending.
+The corners-and-layout build was then measured and read against its plan (D1 to D8), and so was
+the noise-repair build with the plan of the model (E1 to E10). The table keeps each case that held,
+the fix, and the test or run that covers it. "Later" marks a cover that needs a part not built
+yet. Those parts are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +23,13 @@ signoff/pending.
      - Zeros at DC give 69.8 dB SQNR at -3 dBFS, below the 72 dB row.
      - Serious
      - Optimised NTF zeros, realised by the resonator T network from integrator 2 to integrator 1.
-     - Later: the model bench (sndr_slow).
+     - The model bench (sndr_slow), with the resonator in the model's integrator 1.
    * - P2
      - At RC = 1.21 (slow passives) the loop gives 70.2 dB.
      - Serious
      - 4-bit trim on C1, C2 and Cc, code 7 nominal.
-     - Later: the model's trim search. The banks are in integrator1, integrator2 and dac_eld.
+     - The model bench's trim search at 27 C, which picks codes 6, 1 and 14 at tt, ss_cold and
+       ff_hot, and sndr_slow at every corner with that code.
    * - P3
      - A switch to the 0.6 V reference has 0.48 V of drive at 1.08 V.
      - Serious
@@ -47,7 +49,8 @@ signoff/pending.
      - Serious
      - 2^18-point record, 7-term Blackman-Harris window, SQNR budgeted at 72.7 dB and noise held to
        0.5e-9 V² at ff_hot.
-     - Later: the model bench (sndr_slow) and the spectrum tests with synthetic tones.
+     - The model bench (sndr_slow: eight records of 2^18 clocks, 7-term Blackman-Harris window)
+       and tests/test_spectrum.py with synthetic tones.
    * - B2
      - 37 whole-loop runs at about 4.5 CPU minutes each do not fit 30 minutes on 8 cores.
      - Serious
@@ -60,17 +63,19 @@ signoff/pending.
      - Serious
      - The model takes OTA 1's offset from the block bench at each corner and feeds the resonator
        from OTA 2's output.
-     - Later: model_agreement.
+     - model_agreement in every loop_fast run without a mismatch sample, where the model takes
+       OTA 1's offset from its DC sweep at that corner and feeds the resonator from y2.
    * - R2
      - The T network was missing from the noise budget.
      - Minor
      - The 380 kOhm arm sits at the virtual ground, which holds the added noise to 13%.
-     - Later: the .noise estimate of the model bench.
+     - input_noise, and the model bench's noise sequence fitted to the same network's spectrum at
+       each corner.
    * - R3
      - The DC budget lacked NTF(1), the resonator's Cc term and the DAC switch resistance.
      - Minor
      - The terms are budgeted and the model carries them. The DAC switches are 110 Ohm at ss_cold.
-     - dc_fast, dc_fast_tt, dc_slow_tt. Later: model_agreement.
+     - dc_fast, dc_fast_tt, dc_slow_tt and model_agreement.
    * - R4
      - A Cc driver to VREF through an NMOS is 600 kOhm at ss_cold.
      - Minor
@@ -83,8 +88,8 @@ signoff/pending.
      - Minor
      - RANGE and CLK change together, and only while RST_N is low. (The first build also held reset
        for 32 clocks after a change, which C3 dropped.)
-     - range_change (loop_range at tt). Later: logic_bench and the model's check that the
-       unity-gain frequency moves by 4.
+     - range_change (loop_range at tt), range_check_1 and range_check_2 (model bench, each
+       integrator's 1/(2 pi R C) with C from an AC simulation of its bank). Later: logic_bench.
    * - L3
      - The trim did not cover RC from 0.802 to 1.235 at the crossings.
      - Minor
@@ -117,7 +122,8 @@ signoff/pending.
      - Serious
      - The trim search picks one code per process corner at 27 °C and holds it at both temperature
        ends. The datasheet says how the host finds that code.
-     - Later: the model bench. Listed in signoff/pending.
+     - The model bench keeps the code found at 27 C at both temperature ends (sndr_slow at
+       ss_cold and ff_hot, and sndr_slow_hot at ss_cold with 125 C).
    * - S3
      - No transistor check depends on the delay compensation. A reversed or missing Cc still
        passes every DC row.
@@ -207,9 +213,13 @@ signoff/pending.
      - Resistor noise is worst at high-resistance passives and 125 °C, and in 96 kHz the resistors
        alone put the fast-range stretch row out of reach.
      - Minor
-     - OTA 1's share is budgeted at that crossing. The stretch row gates nothing.
+     - OTA 1's share is budgeted at that crossing. The claim about the stretch row did not hold:
+       with about 4.5e-9 V² of quantisation noise in 96 kHz against 0.8e-9 to 1.4e-9 V² of thermal
+       and flicker noise, the row lies within a few tenths of a dB either way, and the model's
+       figure decides it. The stretch row gates nothing.
      - input_noise_slow_hot (slow MOS, wcs passives, 1.08 V, 125 C), where the resistors' hand
-       count is 16.3 uV of 21.7 uV on commit 9b3fdc9, and input_noise at every crossing.
+       count is 16.3 uV of 21.7 uV on commit 9b3fdc9, input_noise at every crossing, and
+       sndr_fast_stretch (model bench).
    * - D7
      - The pending list divided integrator1_ac's OTA noise by the loop's noise gain, where that
        bench's is 3.26.
@@ -223,3 +233,70 @@ signoff/pending.
      - Minor
      - offset_mv is the mean's error times full scale.
      - tests/test_bitstream.py, with inputs of -0.5, 0 and +0.5 FS.
+   * - E1
+     - model_agreement cannot fail: the ideal loop and the transistors both lie within 0.23% FS of
+       the input, with the direct path or the resonator missing from the model or not.
+     - Serious
+     - loop_fast also fits the per-clock increments of y1 and y2 on the new bit, the old bit and
+       the other integrator over the same 256 clocks on both waveforms, and prints the largest
+       difference of the coefficients. Its limit of 5% comes from the model's sensitivity
+       (scripts/sensitivity.py): a gain term costing 0.3 dB reads 2.4 to 5.5%.
+     - model_dynamics in every loop_fast run without a mismatch sample.
+   * - E2
+     - The model bench cannot read the direct-path step from a loop run, and no SNDR row sees a Cc
+       slice of the wrong size.
+     - Serious
+     - The direct_path bench (integrator 2, both DACs, the bank decoder and ctrl's register, a
+       fixed bit pattern) reads the step with the loop benches' regression in both ranges, and
+       the model bench and loop_fast run the same deck at their code. The planted fault swaps
+       the fast and slow Cc slices.
+     - direct_path_step at every corner in both ranges, and its fault. At tt it read 0.849 (fast)
+       and 0.948 (slow) against loop_fast's 0.824 and loop_slow's 0.937.
+   * - E3
+     - One record of this loop is a chaotic draw, so one fixed seed and bin do not pin the SNDR
+       figure.
+     - Serious
+     - sndr_slow_db and sndr_fast_db are the SNDR of the noise power averaged over eight records
+       (four fixed seeds on each of the two prime bins nearest 20 kHz).
+     - The model bench, which prints the lowest and highest single record beside each figure.
+   * - E4
+     - With the model in, CI comes within minutes of the 2-core limit.
+     - Serious
+     - offset_sigma takes 8 mismatch samples, loop_fast's model terms come from operating points
+       and short decks, and the loop decks' edge marker and step cap were changed after a
+       side-by-side measurement.
+     - The CPU time of every run and the CI time in the README.
+   * - E5
+     - The savings named do not reach 30 minutes on 8 cores, and a shared Cc driver would kick
+       vg2 through a disabled slice's off switch.
+     - Serious
+     - No Cc driver is shared. The 30-minute aim stays in signoff/pending with its arithmetic.
+     - loop-cpu-time in signoff/pending.
+   * - E6
+     - The range check named OTA 1's loop crossing, which moves by only 1.1 to 1.2 with RANGE.
+     - Minor
+     - The check is each integrator's 1/(2 pi R C) with C from an AC simulation of its bank.
+     - range_check_1 and range_check_2.
+   * - E7
+     - The ideal loop's DC error with the resonator fed from OTA 2's output is -0.12% at +0.5 FS.
+     - Minor
+     - The model feeds its resonator from y2 with the Cc step in it.
+     - tests/test_model.py (the ideal model's DC error at +0.5 FS).
+   * - E8
+     - The model had no output-swing limit, so overload and recovery would be wrong.
+     - Minor
+     - Each OTA's gain compresses from its DC sweep and its output clips where the gain has
+       fallen to a tenth.
+     - The model bench's characterisation at every corner. Later: the sweep to overload.
+   * - E9
+     - No SNDR row ran at ss with 125 C, where the noise is highest and OTA 1 slowest.
+     - Minor
+     - A project row runs the model bench at ss_cold with 125 C, with the code found at 27 C.
+     - sndr_slow_hot.
+   * - E10
+     - A failed model run inside loop_fast would void the transistor figures, and a command bench
+       without every cell in its key simulates integrator 1's schematic.
+     - Minor
+     - loop_fast prints the transistor figures first and leaves out only the model's figures when
+       the model side fails. Both command benches list all eight cells.
+     - loop_fast and model in signoff/godelta.toml.

@@ -882,3 +882,47 @@ machine (load 3 to 5 on 8 cores, 8 to 11 in the last two columns).
      -
      -
      -
+
+Model's own step reading 0.30 low
+---------------------------------
+
+The model's Cc is set so that the loop benches' step regression, run on the model's own loop,
+reads what it reads on the direct_path bench. With ideal OTAs the regression first read the
+model's direct path 0.30 below nominal, where only the drift before the edge (about 0.02) was
+expected. The waveform that the driver hands out stamped each sub-step's outputs at the sub-step's
+start, and a DAC edge falls at a sub-step's start, so the regression's sample 0.9 ns ahead of the
+edge was interpolated towards the post-step value. Fix: each sub-step's outputs are stamped at its
+middle. The reading with ideal OTAs is then 0.043 low, and 0.10 low with OTA 2 at 75 MHz.
+
+Register delay lost on the sub-step grid
+----------------------------------------
+
+The register's delay of 0.2 to 0.5 ns was rounded to whole sub-steps of about 1.3 ns, so it became
+0 or 1.27 ns, and the sensitivity study put about 1.2% of the dynamics figure on each nanosecond of
+loop delay. Fix: the resistor DAC's charge in the edge's sub-step is split at the edge.
+
+OTA 1 clipped at its half-gain level at ff_hot
+----------------------------------------------
+
+The first characterisation gave each OTA's swing as the output at which its incremental gain has
+fallen to half. For OTA 1 at ff_hot that is 0.227 V, below the 0.30 V that integrator 1 swings at
+-3 dBFS, so a hard clip there would have clipped the loop where the circuit still has a gain of 480.
+The DC sweep shows a gradual compression (a half at 0.227 V, a quarter at 0.309 V, a tenth at
+0.404 V at ff_hot, and a half at 0.409 V at tt). Fix: the model's OTA gain compresses as
+a0 / (1 + 3 (y / y3)^2), halving at the measured half-gain level, and the output is clipped at the
+level where the measured gain has fallen to a tenth.
+
+Ideal model against the discrete-time NTF
+-----------------------------------------
+
+At ideal parameters the model must give the SQNR of the discrete-time NTF within 0.3 dB. On eight
+records a side (the two prime bins nearest 20 kHz, four seeds each) the model read 73.20 and later
+73.12 dB against 73.55 dB, 0.35 and 0.43 dB apart. Single records of either loop spread with a
+standard deviation of 0.25 to 0.36 dB, so an eight-record average still moves by about 0.13 dB.
+On 32 records a side with seeds 100 to 115 the model read 73.27 dB and the discrete-time loop
+73.52 dB. The model's sampled loop response to a DAC pulse matches the NTF's loop filter within
+4e-4, the sub-step count (64, 256 or 1024 a clock) and an input held over each clock moved the
+figure only within its spread, and the discrete-time loop gave the same figure in its
+error-feedback form and with the input through the loop filter, so the remaining 0.25 dB was not
+traced to a part of the model. Fix: the unit test compares averages of 32 records a side (seeds 1 to
+16), which read 73.27 dB against 73.49 dB.

@@ -36,6 +36,9 @@ TRIM_TARGET = 0.98
 STEP_NOMINAL = 0.1085
 CODES = range(16)
 DEFAULT_CODE = 7
+RANGE_FREE = ("r_in", "r_dac1", "r_t", "r2", "r_dac2", "i_dac1_offset", "i_dac2_offset",
+              "a0_1", "vos_1", "half_gain_1", "swing_1", "a0_2", "vos_2", "half_gain_2", "swing_2",
+              "vos_cmp")
 
 # MEASUREMENT SETTINGS
 BANK_FREQUENCY_HZ = 10e3
@@ -870,27 +873,29 @@ def trim_search():
 
 
 # ALL PARAMETERS
-def characterise(fast_range, code=DEFAULT_CODE, dc_only=False):
+def characterise(fast_range, code=DEFAULT_CODE, dc_only=False, reuse=None):
     """Every model parameter for one range and trim code at this corner.
 
-    dc_only leaves out the noise and the trim search.
+    dc_only leaves out the noise. reuse takes the resistors, the amplifiers' DC figures and the
+    comparator's offset from another range's result at the same corner, since RANGE switches
+    only capacitors and the clock.
     """
     if fast_range not in (0, 1):
         raise CharacteriseError(f"fast_range {fast_range} is not 0 or 1")
     trim_bits(code)
     figures = {"fast_range": fast_range, "code": code, "vref": corner()["vref"]}
-    figures.update(static_parameters(fast_range, code))
+    if reuse is None:
+        figures.update(static_parameters(fast_range, code))
+        figures.update(comparator(fast_range))
+    else:
+        figures.update({name: reuse[name] for name in RANGE_FREE})
     figures.update(banks(fast_range, code))
     figures.update(ota_crossings(fast_range, code))
-    figures.update(comparator(fast_range))
     figures.update(direct_path_step(fast_range, code))
     figures["ugf_1"] = 1 / (2 * math.pi * figures["r_in"] * figures["c1"])
     figures["ugf_2"] = 1 / (2 * math.pi * figures["r2"] * figures["c2"])
     if not dc_only:
         figures.update(input_noise(fast_range, code))
-        r_in, ratios = trim_ratios()
-        chosen = trim_choice(ratios)
-        figures.update(checked({"trim_code": chosen, "trim_rc_ratio": ratios[chosen], "trim_r_in": r_in}))
     return {name: float(value) if isinstance(value, float) else value for name, value in figures.items()}
 
 
@@ -927,7 +932,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Characterise godelta's blocks at the corner set by signoff.")
     parser.add_argument("--range", choices=("slow", "fast"), required=True)
     parser.add_argument("--code", type=int, default=DEFAULT_CODE)
-    parser.add_argument("--dc-only", action="store_true", help="leave out the noise and the trim search")
+    parser.add_argument("--dc-only", action="store_true", help="leave out the noise")
     parser.add_argument("-o", "--output", required=True)
     arguments = parser.parse_args(argv[1:])
     try:

@@ -41,8 +41,10 @@ def main():
     figures = {"trim_code": code}
 
     ugf = {}
+    shared = None
     for name, (fast_range, fs, band) in RANGES.items():
-        params = characterise.characterise(fast_range, code)
+        params = characterise.characterise(fast_range, code, reuse=shared)
+        shared = params
         params["fs"] = fs
         measured = params["k0_step"] / model.CC_OVER_C2
         params, bias = model.calibrate_direct_path(params, measured, folder)
