@@ -53,7 +53,10 @@ Rpace pace pacec 10
 Cpace pacec 0 10p
 
 * EDGE MARKER, NOT PART OF THE MODULATOR
-* Each loop deck also has a source on its own (Vedge) whose corners fall 0.3 ns ahead of every
-* clock edge and on the edge. After a breakpoint ngspice takes a tenth of the step before it, and
-* from the clock's rising breakpoint it once took 509 ps across the 0.2 ns edge, where Newton ran
-* away (doc/failures.rst). The corner ahead keeps the step into each edge short.
+* Each loop deck also has a source on its own (Vedge) whose first corner falls 1 ns ahead of every
+* rising clock edge and whose other corners fall on the clock's own. After a breakpoint ngspice
+* takes a tenth of the step before it, and from the clock's rising breakpoint it once took 509 ps
+* across the 0.2 ns edge, where Newton ran away (Design failures, "Loop run stopped at a rising
+* clock edge"). The corner ahead holds the step into the rising edge to about 0.3 ns. The first
+* step from the falling edge took 20 ps at every edge that we read, so that edge has no corner
+* ahead, which saves about 8% of the time points.

@@ -5,7 +5,7 @@ godelta whole modulator, fast range, DC input
 * CLOCK 12.288 MHZ
 Vclk clk_src 0 pulse(0 {vdd} 40.69n 0.2n 0.2n 40.49n 81.38n)
 * edge marker, see loop_common.inc
-Vedge edge 0 pulse(0 1 40.39n 0.3n 0.3n 40.39n 81.38n)
+Vedge edge 0 pulse(0 1 39.69n 1n 40.49n 0.2n 81.38n)
 Redge edge 0 1meg
 
 * RESET AND RANGE

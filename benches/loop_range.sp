@@ -8,8 +8,8 @@ godelta whole modulator, range and clock changed under reset, DC input
 Vclkslow clk_src clk_mid pulse(0 {vdd} 162.76n 0.2n 0.2n 162.56n 325.52n 40)
 Vclkfast clk_mid 0 pulse(0 {vdd} 13.5u 0.2n 0.2n 40.49n 81.38n)
 * edge markers, see loop_common.inc
-Vedgeslow edge_mid 0 pulse(0 1 162.46n 0.3n 0.3n 162.46n 325.52n 40)
-Vedgefast edge edge_mid pulse(0 1 13.4997u 0.3n 0.3n 40.39n 81.38n)
+Vedgeslow edge_mid 0 pulse(0 1 161.76n 1n 162.56n 0.2n 325.52n 40)
+Vedgefast edge edge_mid pulse(0 1 13.499u 1n 40.49n 0.2n 81.38n)
 Redge edge 0 1meg
 
 * RESET AND RANGE

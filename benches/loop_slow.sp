@@ -5,7 +5,7 @@ godelta whole modulator, slow range, DC input
 * CLOCK 3.072 MHZ
 Vclk clk_src 0 pulse(0 {vdd} 162.76n 0.2n 0.2n 162.56n 325.52n)
 * edge marker, see loop_common.inc
-Vedge edge 0 pulse(0 1 162.46n 0.3n 0.3n 162.46n 325.52n)
+Vedge edge 0 pulse(0 1 161.76n 1n 162.56n 0.2n 325.52n)
 Redge edge 0 1meg
 
 * RESET AND RANGE

@@ -119,30 +119,74 @@ the resistances measured at the operating point, and the rest, which is OTA 1's.
 
 The limit is 22.4 uV rms (0.5e-9 V2) in the slow range. OTA 1 gives 0.12e-9 to 0.21e-9 V2 of
 it, against 0.28e-9 to 0.49e-9 V2 with the first input pair of 200 um2 a side. In 96 kHz the
-resistors alone give 25 to 33 uV, so the fast range's 72 dB stretch row stays out of reach with
-these resistor values. The crossing runs are in doc/crossings.rst.
+input noise is 0.8e-9 to 1.4e-9 V2 against about 4.5e-9 V2 of quantisation noise, so the fast
+range's 72 dB stretch row lies within a few tenths of a dB either way. The model decides it (see
+Model below). The crossing runs are in doc/crossings.rst.
+
+## Model
+
+The behavioural model is the loop's state equations in real-number SystemVerilog, compiled by
+Verilator (model/, doc/model.rst). It takes every parameter from block simulations that the same
+bench makes at the same corner on the netlists that signoff hands it, integrator 1's extraction
+among them: resistors from operating points, each bank's C for the range and code from an AC
+simulation through its switches, each OTA's gain, offset, gain compression and clip from a DC
+sweep, its loop bandwidth from the loop-gain probes of ota1_loop and ota2_loop, the comparator's
+offset from a short transient, the direct path and the register delay from the direct_path deck,
+and the input-referred noise from the input_noise network. The noise makes every SNDR figure an
+estimate.
+
+The bench model first finds the trim code at 27 C and the corner's process, the code whose
+R_in C1 lies nearest 0.98 of nominal, and keeps it at the corner's own temperature. Each SNDR
+figure is then the SNDR of the in-band noise power averaged over eight records of 2^18 clocks at
+-3 dBFS (four fixed seeds on each of the two prime bins nearest 20 kHz), because one record of this
+loop is a chaotic draw with a standard deviation of 0.25 to 0.36 dB.
+
+MODEL_TABLE
+
+Two checks hold the model to the loop it stands for:
+
+- At ideal parameters (ideal OTAs, nominal R and C, no offset, no noise but a dither of 1e-14 V2)
+  it must give the discrete-time NTF's SQNR within 0.3 dB. tests/test_model.py compares averages
+  of 32 records a side: 73.27 dB against 73.49 dB on commit 78d0dcb. The last 0.25 dB is not
+  traced (doc/failures.rst, "Ideal model against the discrete-time NTF").
+- loop_fast runs the model beside every transistor run without a mismatch sample, at the same
+  input, code and clocks, and prints model_diff_pct and model_dynamics_pct. The second is the
+  largest difference of a per-clock increment fit of y1 and y2 on the new bit, the old bit and the
+  other integrator, which sees the direct path, both DAC gains, integrator 2's input gain, the
+  loop delay and the OTAs' bandwidths. Its limit of 5% comes from scripts/sensitivity.py, run by
+  hand on the model with every other parameter ideal (commit 75d47e9): a gain term that costs
+  0.3 dB of SNDR reads 2.4 to 5.5%, one that costs 1 dB about 9%, and a nanosecond of extra loop
+  delay 1.2 to 1.5% at no measurable cost.
+
+The same study puts OTA 1's unity loop-gain frequency down to 10 MHz, OTA 2's down to 30 MHz and a
+register delay up to 3.8 ns at no measurable SNDR cost in either range, so the shortfall of OTA 1
+against the plan's 40 MHz costs nothing that the model can see.
 
 ## Running it
 
 The project needs `signoff`, the project's tested sign-off command, on PATH. Only its last line
 SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Yosys with read_slang,
-Icarus Verilog, KLayout (which draws integrator 1 from the kit's PCells), Magic and Netgen (which
-signoff uses to extract and compare the layout), and the IHP SG13G2 PDK under `$PDK_ROOT`. Python
+Icarus Verilog, Verilator and a C++ compiler (which build the model), KLayout (which draws
+integrator 1 from the kit's PCells), Magic and Netgen (which signoff uses to extract and compare
+the layout), and the IHP SG13G2 PDK under `$PDK_ROOT`, without which make stops at once. Python
 packages (numpy, pytest) are installed by make into build/venv from requirements.txt.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make demo     # the modulator at typical, fast range, +0.5 of full scale (one loop run, about 5 CPU minutes)
+make demo     # the modulator at typical, fast range, +0.5 of full scale, with the model beside it
 make test     # the unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make demo` prints signoff's figures for the run, then the bitstream mean, its error against the
-input, the supply current and the direct-path step, and ends with "demo: the modulator converts".
-It exits 0 when the mean lies within 1% of full scale of the input and fails otherwise. signoff sim
-itself reports the model's agreement row as not measured until the model exists, so its exit
-status does not decide the demo.
+`make demo` prints signoff's figures for the run, the model's among them (model_diff_pct and
+model_dynamics_pct), then the bitstream mean, its error against the input, the supply current and
+the direct-path step, and ends with "demo: the modulator converts". It exits 0 when the mean lies
+within 1% of full scale of the input and fails otherwise. signoff sim also judges the rows of
+other benches, which it reports as not measured, so its exit status does not decide the demo.
+On a clean clone of commit 78d0dcb with an empty HOME, `make demo` took 7 min 21 s and 438 CPU
+seconds on one core, with the build (the venv, ctrl, the model, the layout and its extraction) in
+it.
 
 `bash .ci/run` installs what the machine lacks and runs `make test`. `make layout` draws
 build/layout/integrator1.gds, `make extracted` writes the netlist that the benches simulate for it
