@@ -59,4 +59,4 @@ Cpace pacec 0 10p
 * across the 0.2 ns edge, where Newton ran away (Design failures, "Loop run stopped at a rising
 * clock edge"). The corner ahead holds the step into the rising edge to about 0.3 ns. The first
 * step from the falling edge took 20 ps at every edge that we read, so that edge has no corner
-* ahead, which saves about 8% of the time points.
+* ahead, which saves 6 to 8% of the time points.

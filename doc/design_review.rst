@@ -265,13 +265,16 @@ yet. Those parts are listed in signoff/pending.
      - offset_sigma takes 8 mismatch samples, loop_fast's model terms come from operating points
        and short decks, and the loop decks' edge marker and step cap were changed after a
        side-by-side measurement.
-     - The CPU time of every run and the CI time in the README.
+     - The CPU time of every run and the CI time in the README: about 65 minutes on 2 cores by 0.8
+       of the CPU sum over two.
    * - E5
      - The savings named do not reach 30 minutes on 8 cores, and a shared Cc driver would kick
        vg2 through a disabled slice's off switch.
      - Serious
-     - No Cc driver is shared. The 30-minute aim stays in signoff/pending with its arithmetic.
-     - loop-cpu-time in signoff/pending.
+     - No Cc driver is shared. With 8 mismatch samples and the marker ahead of the rising edge
+       only, the .ci/run of commit 160b611 took 26 min 30 s on 8 cores and 163.7 CPU minutes, so
+       the aim was met without the shared driver.
+     - The CI time in the README.
    * - E6
      - The range check named OTA 1's loop crossing, which moves by only 1.1 to 1.2 with RANGE.
      - Minor

@@ -831,13 +831,22 @@ minutes, against 36 min 46 s and 243.8 for commit b0cc043, whose two ss_cold run
 Its loop runs took 429 to 551 CPU s each with eight at once.
 
 The edge marker of the stop at a rising clock edge (above) took the .ci/run of commit b925622 to
-48 min 23 s and 324.8 CPU minutes, with loop runs of 491 to 747 CPU s (README, CPU time). The
-first CI with the resized OTA 1, commit 2c7ff6e, without the marker, had taken 35 min 53 s and
-244.1 CPU minutes with one run stopped at a third of its length. A marker 1 ns ahead of the
-rising edge only, whose falling corner lands on the clock's own corners, gave 5 to 8.5% fewer
-time points than the marker taken in hand runs of six loop decks, and ran the deck that had
-stopped through, but it was not run in a whole CI, so it was not taken. The 30-minute aim on 8 cores and the 100
-minutes planned on 2 are missed, and stand in signoff/pending.
+48 min 23 s and 324.8 CPU minutes, with loop runs of 491 to 747 CPU s. Its corner 0.3 ns ahead of
+the falling edge bought nothing, because ngspice's first step from the falling edge's own corner
+is a tenth of the 0.2 ns edge. The loop decks now have a marker whose first corner falls 1 ns
+ahead of the rising edge only, with its other corners on the clock's own. In every loop_fast run
+that we read, the first step from the falling edge was 20 ps, the step into the rising edge 0.30
+to 0.51 ns and the first step from it 4.5 to 7.4 ps. Side by side on signoff's decks of loop_fast
+at 0 FS, it took 7.9% (tt) and 7.2% (ss_cold) of the time points off on 8 us and 3.8 to 4.5% of
+the CPU time, and on a whole run at tt 7.7% and 4.2%. CPU time falls by about half as much as the
+time points, because the points taken out are long steps between the edges that converge in a few
+Newton iterations, while the rejected steps at the edges (about 15 a clock at tt and 20 at
+ss_cold, a sixth of all attempts) stay. All 21 loop runs finished with the new marker in hand
+runs of signoff sim, and their DC means stayed within three counts (0.012% FS each) of that CI's.
+With 8 mismatch samples in place of 16, as the lock now sets them, and the new marker, the
+.ci/run of commit 160b611 on a clean clone took 26 min 30 s on 8 cores and 163.7 CPU minutes, with
+loop runs of 356 to 505 CPU s each with eight at once, within the 30 minutes aimed at. By 0.8 of
+its CPU sum over two it would take about 65 minutes on 2 cores.
 
 Before these savings, single loop runs at +0.5 FS (-0.5 FS at ss_cold in the fourth column) took
 the user CPU times below, from signoff sim or hand runs of its decks, while other runs shared the
@@ -882,6 +891,18 @@ machine (load 3 to 5 on 8 cores, 8 to 11 in the last two columns).
      -
      -
      -
+
+Step cap of Ts/8 moved the direct-path step
+-------------------------------------------
+
+Between the clock edges about seven steps a half period sit at the Ts/16 cap, so we tried Ts/12
+and Ts/8 with the new marker on signoff's decks of loop_fast at 0 FS. Ts/8 took 12.8% (tt) and
+9.0% (ss_cold) of the time points off on 8 us, and Ts/12 saved no CPU time over the marker alone.
+All 21 loop runs finished with Ts/8 and the DC means held, but the direct-path step moved. On
+whole runs of loop_fast at ff_hot and +0.5 FS, eld_step_ratio read 0.813 with the old bench, 0.811
+with the new marker alone, 0.832 with Ts/8 alone and 0.828 with both, where the mismatch samples at
+tt spread it by 0.002 to 0.004 (sigma). We did not settle whether the longer steps change y2 itself
+or only the regression's reading of it between points 10 ns apart. The cap stays at Ts/16.
 
 Model's own step reading 0.30 low
 ---------------------------------

@@ -53,51 +53,72 @@ this synchroniser.
 ## Results
 
 The figures come from `signoff run signoff/godelta.toml` and `signoff run
-signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit b925622 with an
+signoff/integrator1.toml` (`make test`), run by .ci/run on a clean clone of commit 160b611 with an
 empty HOME (exit 0, SIGNOFF OPEN for godelta). Integrator 1 is simulated from its extracted layout
 (capacitance only, the fingers of each device and the units of each MIM slice merged) in every
-run, and every other block from its schematic with junction areas and estimated wire loads. No
-figure comes from the model yet. godelta passed 29 of 36 items: the 7 rows of the model and the
-logic are not built and stand in signoff/pending. All 29 loop runs finished, the 16 mismatch
-samples among them. integrator1 signed off with SIGNOFF PASS.
+run, and every other block from its schematic with junction areas and estimated wire loads. The
+SNDR rows come from the model, whose parameters come from those same netlists at each corner (see
+Model). godelta passed 37 of 41 spec items, and the 4 rows of the logic's bench and flow, which are
+not built, stand in signoff/pending. All 21 loop runs finished, the 8 mismatch samples among them.
+Both planted circuit faults were caught. integrator1 signed off with SIGNOFF PASS.
 
-| Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run |
+| Row | Limit | Figure (tt / ss_cold / ff_hot unless named) | Run, view |
 |---|---|---|---|
-| dc_fast_tt | ≤ 1 % FS | 0.024 / 0.024 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast |
-| dc_fast | ≤ 1 % FS | worst 0.226 % FS; ss_cold 0.146 / 0.049 / 0.226, ff_hot 0.049 / 0.000 / 0.049 | loop_fast |
-| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.012 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_slow |
-| range_change | ≤ 1 % FS | 0.024 % FS (tt, +0.5 FS) | loop_range |
-| supply_current | ≤ 1.8 mA | 0.845 mA (tt) | loop_fast |
-| offset_sigma (stretch) | ≤ 2 mV | 0.84 mV over all 16 samples | loop_fast |
-| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.824 / 0.820 / 0.813 (lowest of the inputs run) | loop_fast |
-| eld_step_slow | 0.6 to 1.4 | 0.937 (tt) | loop_slow |
-| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 36.1 mV and 1.00 mV (ss_cold, +0.5 FS) | loop_fast |
-| reset_cm1, reset_cm2 | ≤ 50 mV | worst 21.3 mV and 24.5 mV (ss_cold, +0.5 FS) | loop_fast |
-| reset rows, slow range | as above | worst 6.6, 0.02, 14.6 and 14.6 mV (tt) | loop_slow |
-| input_noise_slow (estimate, extracted), 20 Hz to 24 kHz | ≤ 22.4 uV rms | 18.01 / 16.49 / 19.91 uV rms | input_noise |
-| input_noise_slow_hot (estimate) | ≤ 22.4 uV rms | 21.72 uV rms (ss_cold at 125 C) | input_noise |
-| ota1_gain (extracted) | ≥ 60 dB | 74.9 / 77.3 / 67.8 dB | ota1_loop |
-| integrator1_gain (extracted, block alone) | ≥ 60 dB | 72.9 / 75.3 / 65.3 dB | integrator1_ac |
-| ota1_phase_margin (extracted), slow, fast range | ≥ 55° | 77.1, 72.1 / 84.3, 79.2 / 66.5, 62.9° | ota1_loop |
-| ota1_cm_phase_margin (extracted), slow, fast range | ≥ 45° | 75.8, 71.8 / 79.2, 76.1 / 70.9, 65.3° | ota1_loop |
-| ota2_phase_margin | ≥ 55° | 81.3 / 93.1 / 69.8° (lower range) | ota2_loop |
-| ota2_cm_phase_margin | ≥ 45° | 64.8 / 70.1 / 59.2° (lower range) | ota2_loop |
-| ota2_cm_phase_margin_hot | ≥ 45° | 64.8° (ss_cold at 125 C, lower range) | ota2_loop |
-| comparator_delay | ≤ 2 ns | 1.051 ns (ss_cold) | comparator |
-| comparator_decisions_hot | 0 errors | 0 (ff_hot at 1.08 V, 0.65 V common mode) | comparator |
-| bias_startup_current | ≥ 4 uA | 10.0 / 6.71 / 17.2 uA | startup |
-| bias_startup_time | ≤ 20 us | 0 us at every corner (inside 2% before VDD reaches 90%) | startup |
-| bias_startup_time_hot | ≤ 20 us | 0 us (ss_cold at 125 C, 2 ms ramp) | startup |
+| sndr_slow | ≥ 72 dB | 73.44 / 73.69 / 72.99 dB | model (estimate) |
+| sndr_slow_hot | ≥ 72 dB | 73.04 dB (ss_cold at 125 C) | model (estimate) |
+| sndr_fast | ≥ 66 dB | 72.86 / 73.16 / 72.32 dB | model (estimate) |
+| sndr_fast_stretch (stretch) | ≥ 72 dB | 72.86 / 73.16 / 72.32 dB, met | model (estimate) |
+| model_agreement | ≤ 0.5 % FS | worst 0.098 % FS (ss_cold, -0.5 FS); tt 0.085 / 0.024 / 0.024 at -0.5 / 0 / +0.5 FS | loop_fast, model against schematic |
+| model_dynamics (project) | ≤ 5 % | worst 3.56 % (ss_cold, 0 FS); tt 3.00 / 2.83 / 3.32, ss_cold 3.11 / 3.56 / 3.52, ff_hot 2.72 / 2.43 / 2.61 | loop_fast, model against schematic |
+| range_check_1, range_check_2 (project) | 3.6 to 4.4 | 3.937 / 3.950 / 3.936 and 4.001 / 4.001 / 4.000 | model bench, AC of the banks |
+| dc_fast_tt | ≤ 1 % FS | 0.049 / 0.024 / 0.000 % FS at -0.5 / 0 / +0.5 FS | loop_fast, schematic |
+| dc_fast | ≤ 1 % FS | worst 0.232 % FS; ss_cold 0.146 / 0.085 / 0.232, ff_hot 0.049 / 0.000 / 0.049 | loop_fast, schematic |
+| dc_slow_tt | ≤ 1 % FS | 0.000 / 0.012 / 0.012 % FS at -0.5 / 0 / +0.5 FS | loop_slow, schematic |
+| range_change | ≤ 1 % FS | 0.000 % FS (tt, +0.5 FS) | loop_range, schematic |
+| supply_current | ≤ 1.8 mA | 0.845 mA (tt) | loop_fast, schematic |
+| offset_sigma (stretch) | ≤ 2 mV | 0.91 mV over 8 samples | loop_fast, schematic |
+| direct_path_step (project), slow, fast range | 0.6 to 1.4 | 0.948, 0.849 / 0.954, 0.842 / 0.940, 0.846 | direct_path, schematic |
+| eld_step (ratio to 0.1085 of the DAC swing) | 0.6 to 1.4 | 0.825 / 0.821 / 0.811 (lowest of the inputs run) | loop_fast, schematic |
+| eld_step_slow | 0.6 to 1.4 | 0.937 (tt) | loop_slow, schematic |
+| reset_y1, reset_y2 | ≤ 100 mV, ≤ 115 mV | worst 35.0 mV and 0.27 mV (ss_cold, +0.5 FS) | loop_fast, schematic |
+| reset_cm1, reset_cm2 | ≤ 50 mV | worst 19.4 mV and 24.2 mV (ss_cold, -0.5 FS) | loop_fast, schematic |
+| reset rows, slow range | as above | worst 6.6, 0.02, 14.6 and 14.6 mV (tt) | loop_slow, schematic |
+| input_noise_slow (estimate), 20 Hz to 24 kHz | ≤ 22.4 uV rms | 18.01 / 16.49 / 19.91 uV rms | input_noise, extracted |
+| input_noise_slow_hot (estimate) | ≤ 22.4 uV rms | 21.72 uV rms (ss_cold at 125 C) | input_noise, extracted |
+| ota1_gain | ≥ 60 dB | 74.9 / 77.3 / 67.8 dB | ota1_loop, extracted |
+| integrator1_gain (block alone) | ≥ 60 dB | 72.9 / 75.3 / 65.3 dB | integrator1_ac, extracted |
+| ota1_phase_margin, slow, fast range | ≥ 55° | 77.1, 72.1 / 84.3, 79.2 / 66.5, 62.9° | ota1_loop, extracted |
+| ota1_cm_phase_margin, slow, fast range | ≥ 45° | 75.8, 71.8 / 79.2, 76.1 / 70.9, 65.3° | ota1_loop, extracted |
+| ota2_phase_margin | ≥ 55° | 81.3 / 93.1 / 69.8° (lower range) | ota2_loop, schematic |
+| ota2_cm_phase_margin | ≥ 45° | 64.8 / 70.1 / 59.2° (lower range) | ota2_loop, schematic |
+| ota2_cm_phase_margin_hot | ≥ 45° | 64.8° (ss_cold at 125 C, lower range) | ota2_loop, schematic |
+| comparator_delay | ≤ 2 ns | 1.051 ns (ss_cold) | comparator, schematic |
+| comparator_decisions_hot | 0 errors | 0 (ff_hot at 1.08 V, 0.65 V common mode) | comparator, schematic |
+| bias_startup_current | ≥ 4 uA | 10.0 / 6.71 / 17.2 uA | startup, schematic |
+| bias_startup_time | ≤ 20 us | 0 us at every corner (inside 2% before VDD reaches 90%) | startup, schematic |
+| bias_startup_time_hot | ≤ 20 us | 0 us (ss_cold at 125 C, 2 ms ramp) | startup, schematic |
+| logic_reset | 0 unknown | 0 | Icarus, RTL and mapped netlist |
 | integrator1_area | reported | 161,375 um² | layout |
 | integrator1 drc, lvs | 0 errors, match | 0 errors, match | signoff |
 
-The rows of the model (sndr_slow, sndr_fast, model_agreement) and of the logic's bench and flow
-are not built yet. Rows that are not built or not met stand in signoff/pending with their
-reasons, and doc/crossings.rst holds the crossing runs. Those of ota1_loop and input_noise were
-rerun on the resized OTA 1, and the others were made before the shared bank decoder, the leakage
-ties, the clock buffer, the merged extraction, the loop benches' step pacer and edge marker, and
-the resized OTA 1. doc/merged_netlist.rst compares ota1_loop and integrator1_ac on
-Magic's netlist and on the merged one at the three corners.
+offset_sigma now takes 8 mismatch samples in place of 16, as the lock sets it. It is a stretch row
+that gates nothing, every sample of it now finishes, and its loop runs were the lever kept for the
+CI time: over seeds 1 to 8 of the earlier CI its sigma was 0.97 mV, over all 16 it was 0.84 mV,
+against 2 mV, and the 8 fewer whole-loop runs take about 32 minutes off a 2-core CI.
+
+The direct_path bench reads the step of integrator 2 at the DAC edges with the loop benches'
+regression on a short deck of integrator 2, both DACs, the bank decoder and ctrl's register. It
+reads 0.849 (fast range) and 0.948 (slow range) at tt and code 7, against 0.825 and 0.937 in the
+whole loop. Its planted fault swaps the fast and slow Cc slices' sizes. In that CI it read up to 2.38
+(ff_hot, fast range), outside the band at all three corners in the fast range, and 0.94 to 0.96 in
+the slow range, which adds both slices.
+
+The rows of the logic's bench and flow are not built yet. Rows and parts that are not built or not
+met stand in signoff/pending with their reasons, and doc/crossings.rst holds the crossing runs.
+Those of ota1_loop and input_noise were rerun on the resized OTA 1, and the others were made before
+the shared bank decoder, the leakage ties, the clock buffer, the merged extraction, the loop
+benches' step pacer and edge marker, and the resized OTA 1. doc/merged_netlist.rst compares
+ota1_loop and integrator1_ac on Magic's netlist and on the merged one at the three corners.
 
 ## Input noise
 
@@ -141,7 +162,20 @@ figure is then the SNDR of the in-band noise power averaged over eight records o
 -3 dBFS (four fixed seeds on each of the two prime bins nearest 20 kHz), because one record of this
 loop is a chaotic draw with a standard deviation of 0.25 to 0.36 dB.
 
-MODEL_TABLE
+The bench model at each corner, in the .ci/run of commit 160b611 (figures from the model, with
+the integrators' noise an estimate; low and high are the single records):
+
+| Corner | Trim code | Slow range SNDR (low to high) | Fast range SNDR (low to high) | Noise, 24 kHz / 96 kHz | Direct path read, slow / fast |
+|---|---|---|---|---|---|
+| tt | 6 | 73.44 dB (73.12 to 73.97) | 72.86 dB (72.40 to 73.14) | 18.0 / 30.6 uV | 0.946 / 0.844 |
+| ss_cold | 1 | 73.69 dB (73.40 to 74.34) | 73.16 dB (72.91 to 73.38) | 16.5 / 28.2 uV | 0.944 / 0.796 |
+| ff_hot | 14 | 72.99 dB (72.39 to 73.35) | 72.32 dB (71.96 to 72.77) | 19.9 / 33.8 uV | 0.953 / 0.880 |
+| ss_cold at 125 C | 1 | 73.04 dB (72.61 to 73.39) | 72.27 dB (72.16 to 72.51) | 21.7 / 37.2 uV | 0.945 / 0.817 |
+
+The trim codes are those that the plan worked by hand. The worst figure, 72.99 dB in the slow range
+at ff_hot, leaves about 1 dB above the 72 dB row, and the fast range's 72 dB stretch row is met at
+every corner, by 0.27 dB at its worst. OTA 1's gain there halves at 0.227 V and falls to a quarter
+at 0.309 V, within integrator 1's swing at -3 dBFS, and the model carries that compression.
 
 Two checks hold the model to the loop it stands for:
 
@@ -199,32 +233,38 @@ doc/merged_netlist.rst), `make layout-image` redraws doc/integrator1_layout.png,
 
 A whole-loop run is the longest simulation: loop_fast is 352 clocks at 12.288 MHz from a supply
 ramp, loop_slow the same number at 3.072 MHz, and the step is capped at a sixteenth of the
-period in both. Its CPU time follows the number of MOS instances and time points: on 6 us
+period in both. Its CPU time follows the number of MOS instances and Newton iterations: on 6 us
 of loop_fast, ngspice's own accounting put 83% of it in evaluating the devices, and a perf
 profile had put 55% in the PSP model. The loop holds 485 MOS instances with integrator 1's
 extracted fingers merged, and about 2430 circuit equations with its MIM units merged as well.
 
-CPU seconds of each loop run in the .ci/run of commit b925622 on a clean clone, read from the
-ngspice processes every 5 s, while signoff ran eight at once:
+Each loop deck has an edge marker with one corner 1 ns ahead of each rising clock edge and none
+ahead of the falling edge (doc/failures.rst, "Whole-loop CPU time with the extracted integrator
+1"). Side by side on signoff's decks it takes 7 to 8% of the time points and about 4% of the CPU
+time off a loop run, against the earlier marker 0.3 ns ahead of every edge.
+
+CPU seconds of each loop run in the .ci/run of commit 160b611 on a clean clone, read from the
+ngspice processes every 5 s while signoff ran eight at once. A loop_fast run without a mismatch
+sample includes its model side (the characterisation decks and the model, about 40 s of it).
 
 | Run | -0.5 FS | 0 FS | +0.5 FS |
 |---|---|---|---|
-| loop_fast, tt | 590 | 601 | 543 |
-| loop_fast, ss_cold | 644 | 710 | 607 |
-| loop_fast, ff_hot | 542 | 491 | 560 |
-| loop_fast, tt, 16 mismatch samples | | 631 to 728 | |
-| loop_slow, tt | 724 | 685 | 672 |
-| loop_range, tt | | | 747 |
+| loop_fast, tt | 401 | 404 | 396 |
+| loop_fast, ss_cold | 491 | 505 | 445 |
+| loop_fast, ff_hot | 382 | 356 | 364 |
+| loop_fast, tt, 8 mismatch samples | | 379 to 427 | |
+| loop_slow, tt | 397 | 404 | 375 |
+| loop_range, tt | | | 389 |
 
-That CI took 48 min 23 s on an otherwise idle machine with 8 cores, and 324.8 CPU minutes (311.2
-of them in the 29 loop runs), against 36 min 4 s and 243.4 CPU minutes for commit 1fa27f3. Most
-of the rise comes from the edge marker that every loop deck now carries (doc/failures.rst, "Loop
-run stopped at a rising clock edge"): it adds about 16% time points, and the step after each
-clock edge starts from a few picoseconds. The resized OTA 1 adds four MOS instances and 33
-circuit equations. The CI misses the 30 minutes that it aims at on 8 cores, and the sum of its
-CPU times, scaled by the 0.67 that a CI held to two cores once took against eight, puts a 2-core
-run at about 110 minutes, over the 100 planned and under the 120-minute limit. The CPU time stays
-in signoff/pending, and its history is in doc/failures.rst.
+That CI took 26 min 30 s on an otherwise idle machine with 8 cores, within the 30 minutes aimed
+at, and 163.7 CPU minutes in all. The unit tests took 1.5 minutes of it, each run of the model
+bench 85 to 112 s (one thread, so about as many CPU seconds), and the model side of a loop_fast
+run 34 to 37 s. By 0.8 of that sum over two it would take about 65 minutes held to two cores,
+under the 100 planned and the 120-minute limit. The CI of commit b925622 had taken 48 min 23 s and
+324.8 CPU minutes with 16 mismatch samples, and its loop runs 491 to 747 CPU s each with eight at
+once. Of the difference, the 8 samples fewer account for about 90 CPU minutes and the edge marker
+for about 4% of each loop run, and the rest is a lower CPU time per loop run under the same load
+of eight, which this run did not explain. The history is in doc/failures.rst.
 
 ## Files
 
@@ -233,9 +273,10 @@ in signoff/pending, and its history is in doc/failures.rst.
 | circuits/ | one SPICE subcircuit a block (the shared bank decoder among them), and modulator.spice, which connects them and buffers the clock |
 | rtl/ | ctrl in SystemVerilog, mapped by Yosys onto the kit's standard cells |
 | benches/ | ngspice testbenches, one a bench of signoff/godelta.toml |
-| scripts/ | synthesis, netlist conversion, the layout script of integrator 1 and its picture, the finger merge of its extraction, the demo and the measurements that the benches call |
-| tests/ | unit tests of the measurements, the netlist converter and the finger merge; inputs in tests/cases/ |
+| model/ | the loop model in real-number SystemVerilog and its Verilator driver |
+| scripts/ | synthesis, netlist conversion, the layout script of integrator 1 and its picture, the finger merge of its extraction, the block characterisation, the model and SNDR benches, the spectrum and NTF code, the sensitivity study, the demo and the measurements that the benches call |
+| tests/ | unit tests of the measurements, the spectrum and NTF code, the model, the characterisation's arithmetic, the netlist converter and the finger merge; inputs in tests/cases/ |
 | signoff/ | the configurations (godelta of kind models, integrator1 of kind analog), their locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which `make crossings` runs outside CI |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
-| doc/ | design review, design failures, crossing runs, the merged extraction, the layout picture |
+| doc/ | design review, design failures, crossing runs, the model, the merged extraction, the layout picture |
