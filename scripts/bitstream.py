@@ -52,14 +52,19 @@ def sample(time, wave, at):
     return np.interp(at, time, wave)
 
 
+def last_release(time, reset, vdd):
+    """Time at which reset falls for the last time."""
+    releases = crossings(time, reset, vdd / 2, falling=True)
+    if len(releases) == 0:
+        raise BitstreamError("reset never released")
+    return releases[-1]
+
+
 def bits_after_reset(time, clk, dout, reset, vdd):
     """Bits read on the falling clock edges after reset falls, as +1 and -1."""
     half = vdd / 2
-    releases = crossings(time, reset, half, falling=True)
-    if len(releases) == 0:
-        raise BitstreamError("reset never released")
     edges = crossings(time, clk, half, falling=True)
-    edges = edges[edges > releases[-1]]
+    edges = edges[edges > last_release(time, reset, vdd)]
     levels = sample(time, dout, edges)
     undecided = np.abs(levels - half) > 0.4 * vdd
     if not np.all(undecided):
@@ -121,10 +126,8 @@ def reset_state(time, reset, vdd, outputs, references):
     They are read at the last time point at which reset is still asserted.
     outputs: (outp, outn) of each integrator; references: its VCM node. Values are magnitudes in V.
     """
-    releases = crossings(time, reset, vdd / 2, falling=True)
-    if len(releases) == 0:
-        raise BitstreamError("reset never released")
-    held = np.nonzero((time < releases[-1]) & (reset > vdd / 2))[0]
+    release = last_release(time, reset, vdd)
+    held = np.nonzero((time < release) & (reset > vdd / 2))[0]
     last = held[-1]
     state = []
     for (outp, outn), vcm in zip(outputs, references):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from bitstream import ELD_NOMINAL_V, BitstreamError, crossings, eld_step, read_wrdata, sample
+from bitstream import ELD_NOMINAL_V, BitstreamError, crossings, eld_step, last_release, read_wrdata, sample
 
 MIN_KEPT = 12
 MIN_FLIPPED = 12
@@ -16,11 +16,8 @@ NEEDED = ("time", "v(clk)", "v(reset)", "v(bit)", "v(o1p)", "v(o1n)", "v(o2p)", 
 def feedback_edges(time, clk, reset, bit, vdd):
     """Rising clock edges after reset release, with the bit that each one loads as +1 or -1."""
     half = vdd / 2
-    releases = crossings(time, reset, half, falling=True)
-    if len(releases) == 0:
-        raise BitstreamError("reset never released")
     rising = crossings(time, clk, half, falling=False)
-    rising = rising[rising > releases[-1]]
+    rising = rising[rising > last_release(time, reset, vdd)]
     if len(rising) < 3:
         raise BitstreamError(f"{len(rising)} rising clock edges after reset release")
     period = float(np.median(np.diff(rising)))
