@@ -129,7 +129,7 @@ referred to the modulator input and integrated over 20 Hz to 24 kHz (slow range)
 96 kHz (fast range). The figures are estimates: the loop's own noise gain is that of this
 linear network. A post script splits each total into a hand count of the resistors' 4kTR, from
 the resistances measured at the operating point, and the rest, which is OTA 1's. From the
-.ci/run of commit b925622 (uV rms):
+.ci/run of commit 160b611, the same as in that of commit b925622 (uV rms):
 
 | Corner | 20 Hz to 24 kHz | Resistors | OTA 1 | 20 Hz to 96 kHz |
 |---|---|---|---|---|
