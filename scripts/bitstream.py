@@ -136,8 +136,10 @@ def reset_state(time, reset, vdd, outputs, references):
     return state
 
 
-def measure(path):
-    data = read_wrdata(path)
+def measure(path, data=None):
+    """Figures of one loop run; data, where given, is the run's wrdata already read from path."""
+    if data is None:
+        data = read_wrdata(path)
     needed = ("time", "v(clk)", "v(dout)", "v(xmod.reset)", "v(dcin)", "v(vdd)", "i(vdd_sense)",
               "v(xmod.o1p)", "v(xmod.o1n)", "v(xmod.o2p)", "v(xmod.o2n)", "v(xmod.bit)",
               "v(xmod.vcm1)", "v(xmod.vcm2)")

@@ -63,7 +63,7 @@ def model_beside(data, transistor_mean, folder):
     }.items():
         fits[side] = {"y1": model.increments(first[window], second[window], read[window]),
                       "y2": model.increments(second[window], first[window], read[window])}
-    worst, term, differences = model.dynamics(fits["transistor"], fits["model"])
+    worst, _, differences = model.dynamics(fits["transistor"], fits["model"])
     for side in fits:
         for integrator, fit in fits[side].items():
             print(f"loop_fast: {side} {integrator} increments, new bit {fit['new']:+.5f}, "
@@ -83,8 +83,10 @@ def main():
     if not transistor_run(folder):
         print("loop_fast: the transistor run failed", file=sys.stderr)
         return 1
+    path = str(folder / "loop.txt")
     try:
-        figures = bitstream.measure(str(folder / "loop.txt"))
+        data = bitstream.read_wrdata(path)
+        figures = bitstream.measure(path, data)
     except bitstream.BitstreamError as error:
         print(f"bitstream: {error}", file=sys.stderr)
         return 1
@@ -97,7 +99,6 @@ def main():
     if os.environ.get("SIGNOFF_SEED"):
         return 0
     try:
-        data = bitstream.read_wrdata(str(folder / "loop.txt"))
         beside = model_beside(data, figures["mean"], folder / "model")
     except Exception as error:
         print(f"loop_fast: no model figures: {type(error).__name__}: {error}", file=sys.stderr)
