@@ -132,7 +132,7 @@ module godelta_model (
         q1 = q1 + dt * ((vin - vg1) / r_in - (current_dac * vref + vg1) / r_dac1 + (-y2 - vg1) / r_t + i_off1);
         q2 = q2 + dt * ((y1 - vg2) / r2 + (current_dac * vref - vg2) / r_dac2 + i_off2);
 
-        if (record_steps) trace_step((step_count + 0.5) * dt, y1, y2, dac);
+        if (record_steps) trace_step(t, y1, y2, dac);
         step_count++;
       end
       clipped <= clips;
