@@ -123,7 +123,8 @@ yet. Those parts are listed in signoff/pending.
      - The trim search picks one code per process corner at 27 °C and holds it at both temperature
        ends. The datasheet says how the host finds that code.
      - The model bench keeps the code found at 27 C at both temperature ends (sndr_slow at
-       ss_cold and ff_hot, and sndr_slow_hot at ss_cold with 125 C).
+       ss_cold and ff_hot, and sndr_slow_hot at ss_cold with 125 C). Later: the datasheet's
+       procedure by which the host finds a part's code.
    * - S3
      - No transistor check depends on the delay compensation. A reversed or missing Cc still
        passes every DC row.

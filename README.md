@@ -36,9 +36,9 @@ between VSS and VREF, which steps y2 by Cc/C2 = 0.1085 of the DAC swing at once.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | input | 0.6 V reference from the board, sets the DAC levels and both integrator common modes |
 | INP, INN | input | differential input, ±0.6 V full scale, common mode 0.3 V ± 50 mV, source impedance 50 Ohm or less |
-| CLK | input | 3.072 MHz (RANGE = 0) or 12.288 MHz (RANGE = 1) |
+| CLK | input | 3.072 MHz (RANGE = 0) or 12.288 MHz (RANGE = 1). The SNDR figures are for a jitter-free clock, and no jitter budget is given yet |
 | RANGE | input | 1 selects the fast range (96 kHz band) |
-| TRIM[3:0] | input | capacitor trim of all three banks, code 7 is nominal |
+| TRIM[3:0] | input | capacitor trim of all three banks, code 7 is nominal. The SNDR figures need each part's own code, and each is taken at the code that the model bench finds for its corner from R_in C1 simulated at 27 C (see Model). At code 7 the slow range misses 72 dB on slow passives, where the design review's behavioural model of the loop gives 70.2 dB at RC = 1.21 of nominal (case P2). A part cannot report its R_in C1, and no procedure for finding its code is given yet |
 | RST_N | input | active low, clears the output register and shorts both integrators |
 | DOUT | output | bitstream, changes after the rising edge of CLK and is read on the falling edge |
 
