@@ -266,6 +266,11 @@ once. Of the difference, the 8 samples fewer account for about 90 CPU minutes an
 for about 4% of each loop run, and the rest is a lower CPU time per loop run under the same load
 of eight, which this run did not explain. The history is in doc/failures.rst.
 
+The CPU time depends on the machine. The clean-clone CI of commit 64c3a09, with the same circuits,
+benches and figures, took 46 min 52 s and 286 CPU minutes on 8 cores, about 114 minutes on two by
+0.8 of that sum over two. On that machine loop_fast at tt and +0.5 FS took 775 CPU s alone,
+against 396 CPU s with eight at once in the CI of commit 160b611 (signoff/pending, ci-time).
+
 ## Files
 
 | Folder | Contents |
