@@ -38,7 +38,7 @@ between VSS and VREF, which steps y2 by Cc/C2 = 0.1085 of the DAC swing at once.
 | INP, INN | input | differential input, ±0.6 V full scale, common mode 0.3 V ± 50 mV, source impedance 50 Ohm or less |
 | CLK | input | 3.072 MHz (RANGE = 0) or 12.288 MHz (RANGE = 1). The SNDR figures are for a jitter-free clock, and no jitter budget is given yet |
 | RANGE | input | 1 selects the fast range (96 kHz band) |
-| TRIM[3:0] | input | capacitor trim of all three banks, code 7 is nominal. The SNDR figures need each part's own code, and each is taken at the code that the model bench finds for its corner from R_in C1 simulated at 27 C (see Model). At code 7 the slow range misses 72 dB on slow passives, where the design review's behavioural model of the loop gives 70.2 dB at RC = 1.21 of nominal (case P2). A part cannot report its R_in C1, and no procedure for finding its code is given yet |
+| TRIM[3:0] | input | capacitor trim of all three banks, code 7 is nominal. The SNDR figures need each part's own code, and each is taken at its corner's code (see Model). At code 7 the slow range misses 72 dB on slow passives, where the design review's behavioural model of the loop gives 70.2 dB at RC = 1.21 of nominal (case P2). A part cannot report its R_in C1, and no procedure for finding its code is given yet |
 | RST_N | input | active low, clears the output register and shorts both integrators |
 | DOUT | output | bitstream, changes after the rising edge of CLK and is read on the falling edge |
 
@@ -266,10 +266,8 @@ once. Of the difference, the 8 samples fewer account for about 90 CPU minutes an
 for about 4% of each loop run, and the rest is a lower CPU time per loop run under the same load
 of eight, which this run did not explain. The history is in doc/failures.rst.
 
-The CPU time depends on the machine. The clean-clone CI of commit 64c3a09, with the same circuits,
-benches and figures, took 46 min 52 s and 286 CPU minutes on 8 cores, about 114 minutes on two by
-0.8 of that sum over two. On that machine loop_fast at tt and +0.5 FS took 775 CPU s alone,
-against 396 CPU s with eight at once in the CI of commit 160b611 (signoff/pending, ci-time).
+These times depend on the machine. A later CI with the same circuits and benches ran them at
+about half this speed, and its figures stand in signoff/pending (ci-time).
 
 ## Files
 
